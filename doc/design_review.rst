@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the requirements and the plan. They worked
+concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, the enable sequence,
+the CPU time of the longest run) and reported each fault with its failing case. A second reading of the plan added
+case R2-1. The table keeps each case, what was changed, and the bench, row or test that would show the fault again.
+Rows named in the last column are rows of ``signoff/hulra.toml`` and its included limits, judged at tt, ss_cold and
+ff_hot unless noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - A transmission gate at OUT (0.9 V) as the compensation switch is off at ss_cold. Its 18 to 90 kOhm in series
+       with the nulling resistor takes the phase margin from about 74 degrees to between 47 and -10.
+     - The switch is an NMOS from vo1 to cc_in in hulra_pd (W = 20 um, L = 0.15 um), where vo1 sits near 0.7 V and
+       the gate sees the full supply. The OUT-side plate of the Miller capacitor stays on OUT.
+     - phase_margin and wakeup at ss_cold
+   * - DR2
+     - serious
+     - A Tian probe at the OUT pin sees only the passive rail, so T is zero and phase_margin can never be met. A probe
+       on the internal out net opens the Miller loop as well.
+     - hulra_amp brings FB and INN out separately and hulra ties them. The loop bench breaks the loop there, at a
+       gate, with voltage and current injection in two copies of the circuit.
+     - loop bench (phase_margin); ``tests/test_ac.py`` recovers a known two-pole loop; the planted fault
+       ``bypass_nulling_resistor`` fails phase_margin
+   * - DR3
+     - moderate
+     - A dead bias passes iref_ratio (leakage over leakage is near 1), and OUT stuck at 0 V passes "within 2 mV of
+       final" with a wake-up time of zero.
+     - iref_ratio divides by a copy forced into the working state by .nodeset and is nan below half the design
+       current. t_wake_us is nan unless the final value of OUT is within 15 mV of 1.5 VREF. The startup bench prints
+       the start-up device's current once started (startup_na).
+     - bias_startup and wakeup; ``tests/test_transient.py`` refuses a flat waveform
+   * - DR4
+     - moderate
+     - A mirror sized for a 0.6 mV offset share needs 0.5 V of overdrive, which lifts VGS3 above the pair's common
+       source at ff_hot and takes the pair out of saturation.
+     - m3 and m4 (2 x 4/4) run at the current density of m6 (4 x 9/2), 5 uA a square, so VGS3 equals VGS6 and the
+       systematic offset cancels. The pair keeps 200 um2 a side.
+     - output_error (30 samples a corner); the accuracy bench prints pair_margin_mv and tail_margin_mv
+   * - DR5
+     - moderate
+     - A warm wake-up cannot stay within a 100 mV dip. The divider drains the rail while the bias starts, and the
+       second stage sinks current until vo1 follows.
+     - The warm dip is budgeted at 200 mV and must recover within the wake-up limit. The bias starts in under
+       100 ns at ss_cold.
+     - warm_dip (project row, at most 200 mV) and function (OUT 1.5 us after every EN rise)
+   * - DR6
+     - moderate
+     - The rising slew at ss_cold is lower than first planned, because the bias current falls to 0.53 to 0.70 of
+       typical there.
+     - The wake-up budget uses the lower current. The second stage keeps its 100 uA load.
+     - wakeup at ss_cold; the burst bench prints slew_v_per_us
+   * - DR7
+     - moderate
+     - From a 0 V rail the held charge is lost during the slew, the Miller capacitor must recover through the tail
+       current, and OUT overshoots by about 0.3 V, which puts the 0.8 us stretch row at risk.
+     - The wake-up budget holds the recovery term. A clamp on the low swing of vo1 remains an option.
+     - wakeup and wakeup_fast; the burst bench prints overshoot_mv
+   * - R2-1
+     - moderate
+     - If the divider switch stays closed while EN is low, the floating rail discharges through the 90 kOhm divider
+       with a time constant near 1 us, burst 3 becomes another start from 0 V and still meets its limits, and supply_off passes because the
+       charge comes from the rail. No row notices that OUT is not high impedance.
+     - The burst bench measures the change of OUT across the floating off interval (hold_droop_mv), from 0.5 us after
+       EN falls to the next EN rise, and refuses burst 3 (its error and warm_dip_mv become nan) when OUT has moved
+       more than 50 mV from 1.5 VREF before EN rises.
+     - hold_droop (project row, at most 20 mV), warm_dip and function at every corner

@@ -1,0 +1,82 @@
+* Hulra power-down sequencer
+
+.subckt hulra_pd vdd vss en hold hold_b vo1 cc_in div_low
+
+* Keep every PMOS at l=0.25 or longer and every logic NMOS at l=0.18. At l=0.15 and ff, 85 C a pfet_01v8
+* leaks about 50 nA per um with vdd across it, which would use up the power-down current budget.
+
+* enable buffer, second stage drives three gates
+xbuf1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuf1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xbuf2n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbuf2p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* sw_cc = en_buf and hold_b_dly
+* The delayed hold_b gates sw_cc, so the switch cannot close before the vo1 pull-down has let go.
+xccan1 cc_b en_buf cc_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xccan2 cc_mid hold_b_dly vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xccap1 cc_b en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xccap2 cc_b hold_b_dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* drive sw_cc, 20 um switch gate plus delay chain
+xccdn sw_cc cc_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xccdp sw_cc cc_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* delay sw_cc, four stages at l=0.8 for 1.6 ns at ff
+xccd1n cc_dly1 sw_cc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xccd1p cc_dly1 sw_cc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xccd2n cc_dly2 cc_dly1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xccd2p cc_dly2 cc_dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xccd3n cc_dly3 cc_dly2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xccd3p cc_dly3 cc_dly2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xccd4n sw_cc_dly cc_dly3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xccd4p sw_cc_dly cc_dly3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* hold = not (en_buf or sw_cc_dly)
+* The delayed sw_cc gates hold, so vo1 is pulled down only after the Miller capacitor is isolated.
+* The series PMOS are 6 um to drive 50 fF outside plus the pull-down and hold_b.
+xholdn1 hold en_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn2 hold sw_cc_dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp1 hold_mid en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xholdp2 hold sw_cc_dly hold_mid vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* drive hold_b, 50 fF outside plus delay chain
+xholdbn hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdbp hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* delay hold_b, same chain as sw_cc
+xhbd1n hb_dly1 hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhbd1p hb_dly1 hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhbd2n hb_dly2 hb_dly1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhbd2p hb_dly2 hb_dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhbd3n hb_dly3 hb_dly2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhbd3p hb_dly3 hb_dly2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhbd4n hold_b_dly hb_dly3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhbd4p hold_b_dly hb_dly3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* sw_div = en_buf or hold_b_dly
+xdivn1 div_b en_buf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdivn2 div_b hold_b_dly vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdivp1 div_mid en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdivp2 div_b hold_b_dly div_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* drive sw_div, 20 um switch gate
+xdivdn sw_div div_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdivdp sw_div div_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* compensation switch, 500 Ohm at ss, -40 C, minimum l for low channel charge
+xswcc vo1 sw_cc cc_in vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* charge cancelling dummy, about a third of the switch
+* The dummy takes back the charge that the opening switch leaves on cc_in. Its gate is cc_dly1, which rises
+* only after sw_cc has fallen, so the cancelling charge is not drawn through the switch while it is still on.
+xdummy cc_in cc_dly1 cc_in vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* vo1 pull-down, below 10 mV against 20 uA
+xpull vo1 hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* divider switch, 37 Ohm at ss, -40 C
+* Keep l=0.15 here. Longer channels leak more in this model at ff, 85 C with 0.6 V across them.
+xswdiv div_low sw_div vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+.ends hulra_pd
