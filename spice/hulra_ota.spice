@@ -11,7 +11,7 @@ xm5d cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 * input pair, two halves a side for the common centroid
 * WL of 200 um2 a side keeps the pair's share of offset near 1.6 mV sigma at OUT.
 * L = 4 holds the first-stage gain at ff and 85 C, where the lvt device's DIBL is worst.
-* The n-well is tied to the common source: no body effect, so the tail keeps 60 mV over VDSAT at ss, 1.62 V, -40 C.
+* The n-well is tied to the common source: no body effect, so the tail keeps about 120 mV over VDSAT at ss, 1.62 V, -40 C.
 xm1a d1 inn cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xm1b d1 inn cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xm2a vo1 inp cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58

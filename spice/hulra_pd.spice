@@ -11,12 +11,11 @@ xbuf1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3
 xbuf2n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbuf2p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* sw_cc = en_buf and hold_b_dly
-* The delayed hold_b gates sw_cc, so the switch cannot close before the vo1 pull-down has let go.
+* sw_cc = en_buf and hb_rise
 xccan1 cc_b en_buf cc_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xccan2 cc_mid hold_b_dly vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xccan2 cc_mid hb_rise vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xccap1 cc_b en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xccap2 cc_b hold_b_dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xccap2 cc_b hb_rise vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * drive sw_cc, 20 um switch gate plus delay chain
 xccdn sw_cc cc_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,7 +43,7 @@ xholdp2 hold sw_cc_dly hold_mid vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 a
 xholdbn hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdbp hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* delay hold_b, same chain as sw_cc
+* delay hold_b for sw_div
 xhbd1n hb_dly1 hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhbd1p hb_dly1 hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhbd2n hb_dly2 hb_dly1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -53,6 +52,25 @@ xhbd3n hb_dly3 hb_dly2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0
 xhbd3p hb_dly3 hb_dly2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhbd4n hold_b_dly hb_dly3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhbd4p hold_b_dly hb_dly3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* delay the rise of hold_b into hb_rise
+* Every stage is reset at once by hold or hold_b, so hb_rise falls as soon as hold rises and rises only a full
+* chain delay after hold last fell. A short EN pulse therefore cannot close sw_cc while vo1 is held. Only the
+* rippling devices are long.
+xhr1n hr1 hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhr1p hr1 hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhr2n1 hr2 hr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhr2n2 hr2 hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhr2p1 hr2_mid hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhr2p2 hr2 hr1 hr2_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhr3n1 hr3 hr2 hr3_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhr3n2 hr3_mid hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhr3p1 hr3 hr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhr3p2 hr3 hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhr4n1 hb_rise hr3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhr4n2 hb_rise hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhr4p1 hr4_mid hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhr4p2 hb_rise hr3 hr4_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * sw_div = en_buf or hold_b_dly
 xdivn1 div_b en_buf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
