@@ -1,7 +1,7 @@
 """Settled output error and saturation margins."""
 
 from measure import transient
-from measure.benches.common import plot, report, vectors
+from measure.benches.common import run, vectors
 
 GAIN = 1.5
 WINDOW = (4.8e-6, 5e-6)
@@ -22,8 +22,7 @@ def figures(chosen):
 
 
 def main():
-    for name, value in figures(plot("accuracy.raw", "Transient Analysis")).items():
-        report(name, value)
+    run("accuracy.raw", "Transient Analysis", figures)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Wake-up and burst figures."""
 
 from measure import MeasureError, NotSettled, transient
-from measure.benches.common import plot, report, vectors
+from measure.benches.common import run, vectors
 
 GAIN = 1.5
 BAND = 2e-3
@@ -63,9 +63,7 @@ def figures(chosen):
 
 
 def main():
-    for name, values in figures(plot("burst.raw", "Transient Analysis")).items():
-        for value in values:
-            report(name, value)
+    run("burst.raw", "Transient Analysis", figures)
 
 
 if __name__ == "__main__":

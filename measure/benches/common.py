@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure import raw
+from measure import raw, transient
 
 
 def folder():
@@ -31,3 +31,16 @@ def report(name, value):
         print(f"{name} = nan")
     else:
         print(f"{name} = {value:.6g}")
+
+
+def supply_current(chosen, window):
+    """Average current drawn from the bench's VDD source over a window."""
+    time, current = vectors(chosen, "time", "i(vvdd)")
+    return -transient.average(time, current, *window)
+
+
+def run(file_name, plotname, figures):
+    """Read one plot of the run folder's raw file and print every figure found in it."""
+    for name, values in figures(plot(file_name, plotname)).items():
+        for value in values if isinstance(values, list) else [values]:
+            report(name, value)

@@ -3,7 +3,7 @@
 import numpy as np
 
 from measure import ac
-from measure.benches.common import plot, report, vectors
+from measure.benches.common import run, vectors
 
 
 def db(value):
@@ -37,8 +37,7 @@ def figures(chosen):
 
 
 def main():
-    for name, value in figures(plot("openloop.raw", "AC Analysis")).items():
-        report(name, value)
+    run("openloop.raw", "AC Analysis", figures)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Bias start-up after power-up and after EN rises."""
 
 from measure import MeasureError, NotSettled, transient
-from measure.benches.common import plot, report, vectors
+from measure.benches.common import run, vectors
 
 DESIGN_CURRENT = 20e-6
 # iref_ratio is refused unless the forced copy carries at least half the design current.
@@ -45,9 +45,7 @@ def figures(chosen):
 
 
 def main():
-    for name, values in figures(plot("startup.raw", "Transient Analysis")).items():
-        for value in values:
-            report(name, value)
+    run("startup.raw", "Transient Analysis", figures)
 
 
 if __name__ == "__main__":
