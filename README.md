@@ -73,7 +73,7 @@ Two commands on a fresh machine of this kind (ngspice 45, the SKY130 PDK under $
 | run the measurement tests | `make test` |
 
 `make bench BENCH=loop CORNER=ss_cold` runs any other bench at one corner, and `make signoff` runs the whole
-sign-off, which takes about three minutes on 8 cores.
+sign-off, which took about two minutes on 8 cores here.
 
 The sign-off command `signoff` is a required tool. It runs the benches in `benches/` at every corner and holds each
 figure to the limits of `signoff/hulra.limits.toml`, a copy of the locked limits that `signoff/hulra.toml`
