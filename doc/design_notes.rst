@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the first whole circuit was designed, with its cause and the fix that is now in
-the netlist or bench. Figures come from ngspice runs of the block in a scratch testbench, or from
-``signoff sim signoff/hulra.toml BENCH`` where a bench is named, on the schematic netlists.
+the netlist or bench. A figure that names a bench comes from ``signoff run signoff/hulra.toml`` of 2026-12-25 on
+the schematic netlists. The other figures come from ngspice runs of the block alone in scratch testbenches, which
+were not kept.
 
 OTA and divider
 ---------------
