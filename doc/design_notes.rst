@@ -29,7 +29,8 @@ Phase margin and the feedback node
 
 Latched operating point in the openloop bench
    At ss_cold the output-stimulated fixtures converged to a state with the auxiliary amplifier's output near -889 kV
-   and INN near -888 V, where the pair's mobility model gives no current, so the gain had the wrong sign. The
+   and INN near -888 V, where the pair's mobility model gives no current, so the gain had the wrong sign. A
+   .nodeset on OUT, INN and the auxiliary output did not help, and made tt converge to the same state. The
    auxiliary amplifier's swing is now limited to 50 V about VREF with a tanh, which keeps INN within 50 mV of VREF.
 
 Bias

@@ -5,6 +5,7 @@ The Hulra architecture was reviewed before any design work by readers who had on
 architecture. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst
 corner, the enable sequence, the CPU time of the longest run) and reported each fault with its failing case. A
 second reading of the architecture added case R2-1. The table keeps each case, what was changed, and the bench, row or test that would show the fault again.
+Figures in the failing-case column are the readers' hand estimates, since nothing was simulated in the review.
 Rows named in the last column are rows of ``signoff/hulra.toml`` and its included limits, judged at tt, ss_cold and
 ff_hot unless noted.
 

@@ -80,6 +80,10 @@ figure to the limits of `signoff/hulra.limits.toml`, a copy of the locked limits
 includes. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
 
+Hulra has no clocked logic. EN is sequenced by transistor-level gates in hulra_pd, which the burst, startup and
+powerdown benches simulate with the rest of the circuit, so no synthesis, OpenROAD flow, Icarus reset test or
+memory pattern test applies, and none is run.
+
 ## Files
 
 | Folder | Contents |
