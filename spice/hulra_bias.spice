@@ -23,12 +23,22 @@ xm2d pbias nbias source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 xr1 source vss vss sky130_fd_pr__res_high_po w=1.41 l=36
 
 * Start-up latch
-* Hold arms the latch, and it trips once the detector unit carries about 70 percent of its working current, so only leakage flows after the start.
+* Hold arms the latch, and it trips once the detector unit carries about 70 percent of its working current, so only
+* the re-arm current flows after the start.
 * The injection pulls pbias rather than nbias because it must stay on until the mirror conducts, and most of the charge sits on the loads on pbias.
 xdetect ready pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Two long devices in series make the keeper weak against the detector
 xkeepa ready ready_b keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkeepb keep ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Re-arm pull-down, five 0.42/8 in series
+* It drains ready when the bias dies with EN still high (a supply dip), so the latch fires again. About 1.4 uA at
+* tt and 1.1 uA at ss, -40 C, well under what the working detector gives. Longer single devices stop the operating
+* point at ss, -40 C, like the keeper did.
+xrearma ready vdd rearm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrearmb rearm1 vdd rearm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrearmc rearm2 vdd rearm3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrearmd rearm3 vdd rearm4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrearme rearm4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * A minimum device is enough to discharge ready during hold
 xreset ready hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The 8 fF capacitors make the latch power up armed when the supply ramps with hold low.

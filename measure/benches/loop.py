@@ -16,8 +16,8 @@ def figures(chosen):
     return found
 
 
-def main():
-    found = figures(plot("loop.raw", "AC Analysis"))
+def main(file_name="loop.raw"):
+    found = figures(plot(file_name, "AC Analysis"))
     if "gm_db" not in found:
         print("gain margin: the phase never reaches -180 degrees in the sweep")
     for name, value in found.items():

@@ -1,46 +1,52 @@
-"""Bias start-up after power-up and after EN rises."""
+"""Bias start-up after power-up, after EN rises and after a supply dip."""
 
 from measure import MeasureError, NotSettled, transient
 from measure.benches.common import run, vectors
 
-DESIGN_CURRENT = 20e-6
-# iref_ratio is refused unless the forced copy carries at least half the design current.
+# Every PMOS of the core is a pbias unit, so its supply current is a fixed multiple of the bias current.
+DESIGN_CURRENT = 140e-6
+# iref_ratio is refused unless the forced copy draws at least half the design current.
 LEAST_REFERENCE = 0.5 * DESIGN_CURRENT
 SETTLE_SHARE = 0.1
 END_WINDOW = 0.2e-6
-STARTUP_DEVICE = "i(@m.xbias_s.xstartup.msky130_fd_pr__nfet_01v8[id])"
+START_GATE = "v(xcore_s.xbias.start)"
 
 
 def starts(time, supply, enable):
-    """(trigger, end) of each start: the supply ramp reaching 90%, then EN rising after the supply."""
+    """(trigger, end) of each start: the supply ramp, EN rising after it, and the supply's return from a dip."""
     level = float(supply.max())
-    ramp = transient.crossings(time, supply, 0.9 * level, "rise")
-    rises = transient.crossings(time, enable, 0.5 * level, "rise")
-    falls = transient.crossings(time, enable, 0.5 * level, "fall")
-    later = [moment for moment in rises if len(ramp) == 1 and moment > ramp[0] + 1e-6]
-    if len(ramp) != 1 or len(falls) != 1 or len(later) != 1:
-        raise MeasureError("expected one supply ramp, one EN fall and one EN rise after the supply")
-    return [(ramp[0], falls[0]), (later[0], float(time[-1]))]
+    rises = transient.crossings(time, supply, 0.9 * level, "rise")
+    dips = transient.crossings(time, supply, 0.9 * level, "fall")
+    enable_rises = transient.crossings(time, enable, 0.5 * level, "rise")
+    enable_falls = transient.crossings(time, enable, 0.5 * level, "fall")
+    if len(rises) != 2 or len(dips) != 1 or len(enable_falls) != 1:
+        raise MeasureError("expected a supply ramp, one dip and one EN fall")
+    later = [moment for moment in enable_rises if rises[0] + 1e-6 < moment < dips[0]]
+    if len(later) != 1 or not rises[0] < enable_falls[0] < later[0]:
+        raise MeasureError("expected one EN fall and one EN rise between the supply ramp and the dip")
+    return [(rises[0], enable_falls[0]), (later[0], dips[0]), (rises[1], float(time[-1]))]
 
 
 def figures(chosen):
-    time, enable, supply, forced, started, startup = vectors(
-        chosen, "time", "v(en_s)", "v(vdd_s)", "i(vbias_f)", "i(vbias_s)", STARTUP_DEVICE)
+    time, enable, supply, forced, started, gate = vectors(
+        chosen, "time", "v(en_s)", "v(vdd_s)", "i(vcore_f)", "i(vcore_s)", START_GATE)
     reference = -transient.average(time, forced, float(time[0]), float(time[-1]))
-    found = {"iref_ua": [reference * 1e6], "iref_ratio": [], "t_start_us": [], "startup_na": []}
+    found = {"icore_ua": [reference * 1e6], "iref_ratio": [], "t_start_us": [], "start_gate_mv": []}
     for trigger, end in starts(time, supply, enable):
         current = -transient.average(time, started, end - END_WINDOW, end)
         ratio = current / reference if reference >= LEAST_REFERENCE else float("nan")
         found["iref_ratio"].append(ratio)
         try:
             if current <= 0:
-                raise NotSettled("the started bias carries no current")
+                raise NotSettled("the started core draws no current")
             settle = transient.settling_time(time, -started, trigger, end, SETTLE_SHARE * current,
                                              reference, 0.02 * reference)
         except NotSettled:
             settle = float("nan")
         found["t_start_us"].append(settle * 1e6)
-        found["startup_na"].append(abs(transient.average(time, startup, end - END_WINDOW, end)) * 1e9)
+
+        # injection gate once started
+        found["start_gate_mv"].append(transient.average(time, gate, end - END_WINDOW, end) * 1e3)
     return found
 
 
