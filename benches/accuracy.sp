@@ -15,11 +15,22 @@ ren en_source EN 50
 xdut VDD 0 EN VREF OUT hulra
 xrail OUT 0 hulra_rail
 
+* saturation replicas
+* Bench copies of a pair half and a tail unit sit at the core's node voltages, so their vdsat gives the margins
+* without probing a device inside the drawn core. Their own mismatch draw moves vdsat by well under a millivolt.
+bcs rep_cs 0 v=v(xdut.xamp.xcore.xota.cs)
+bvo1 rep_vo1 0 v=v(xdut.xamp.vo1)
+bpbias rep_pbias 0 v=v(xdut.xamp.xcore.pbias)
+bvdd rep_vdd 0 v=v(VDD)
+bvref rep_vref 0 v=v(VREF)
+xpair rep_vo1 rep_vref rep_cs rep_cs sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xtail rep_cs rep_pbias rep_vdd rep_vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .tran 2n 5u
 .control
-save time v(en) v(out) v(vref) v(xdut.xamp.xcore.xota.cs) v(xdut.xamp.xcore.xota.vo1)
-+ @m.xdut.xamp.xcore.xota.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xcore.xota.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xamp.xcore.xota.xm5a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xamp.xcore.xota.xm5a.msky130_fd_pr__pfet_01v8[vdsat]
+save time v(en) v(out) v(vref)
++ @m.xpair.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xpair.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xtail.msky130_fd_pr__pfet_01v8[vds] @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 run
 write accuracy.raw
 .endc

@@ -61,6 +61,19 @@ def test_burst_wake_time_of_a_first_order_start():
     assert found["warm_dip_mv"] == [pytest.approx(0, abs=1e-6)]
 
 
+def test_burst_warm_start_with_a_dip():
+    def dipping(time):
+        out = rail(time)
+        last = time >= PULSES[2][0] + LAG
+        out[last] -= 0.03 * np.exp(-(time[last] - PULSES[2][0] - LAG) / TAU)
+        return out
+
+    found = burst.figures(burst_plot(dipping))
+    assert found["t_wake_warm_us"] == [pytest.approx((LAG + TAU * math.log(0.03 / 2e-3)) * 1e6, rel=0.01)]
+    assert found["warm_peak_mv"] == [pytest.approx(30, rel=0.01)]
+    assert found["warm_dip_mv"] == [pytest.approx(30, rel=0.01)]
+
+
 def test_burst_dead_output_is_refused():
     found = burst.figures(burst_plot(np.zeros_like))
     assert all(math.isnan(value) for value in found["t_wake_us"])
@@ -71,6 +84,7 @@ def test_burst_refuses_a_discharged_rail():
     found = burst.figures(burst_plot(lambda time: rail(time, hold=False)))
     assert found["hold_droop_mv"][0] > 500
     assert math.isnan(found["warm_dip_mv"][0]) and math.isnan(found["error_mv"][2])
+    assert math.isnan(found["t_wake_warm_us"][0]) and math.isnan(found["warm_peak_mv"][0])
 
 
 def test_burst_wrong_number_of_pulses():
@@ -81,24 +95,40 @@ def test_burst_wrong_number_of_pulses():
 
 
 def startup_plot(forced, started):
-    time = np.arange(0, 25e-6, 2 * STEP)
-    supply_level = np.clip(time / 10e-6, 0, 1) * VDD
-    en = np.where((time > 15e-6) & (time < 20e-6), 0, supply_level)
-    current = np.where(time < 20e-6, started, started * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 20e-9)))
-    current[(time > 15.01e-6) & (time < 20e-6)] = 0
-    return plot_of(time, {"v(en_s)": en, "v(vdd_s)": supply_level, "i(vbias_f)": np.full_like(time, -forced),
-                          "i(vbias_s)": -current, startup.STARTUP_DEVICE: np.zeros_like(time)})
+    """Supply and EN ramp to 10 us, EN is low from 15 to 20 us, and the supply dips to 0.3 V from 30 to 35.5 us."""
+    time = np.arange(0, 50e-6, 5 * STEP)
+    supply_level = np.interp(time, [0, 10e-6, 30e-6, 30.5e-6, 35e-6, 35.5e-6], [0, VDD, VDD, 0.3, 0.3, VDD])
+    en = np.where((time > 15e-6) & (time < 20e-6), 0, np.clip(time / 10e-6, 0, 1) * VDD)
+    current = np.full_like(time, float(started))
+    for start, stop in ((20e-6, 30e-6), (35.5e-6, 50e-6)):
+        inside = (time >= start) & (time < stop)
+        current[inside] = started * (1 - np.exp(-(time[inside] - start) / 20e-9))
+    current[((time > 15.01e-6) & (time < 20e-6)) | ((time > 30.1e-6) & (time < 35.5e-6))] = 0
+    return plot_of(time, {"v(en_s)": en, "v(vdd_s)": supply_level, "i(vcore_f)": np.full_like(time, -forced),
+                          "i(vcore_s)": -current, startup.START_GATE: np.zeros_like(time)})
 
 
 def test_startup_ratio_and_time():
-    found = startup.figures(startup_plot(20e-6, 20e-6))
-    assert found["iref_ratio"] == pytest.approx([1, 1], abs=1e-3)
-    assert found["t_start_us"][1] == pytest.approx(20e-3 * math.log(10), rel=0.05)
+    found = startup.figures(startup_plot(140e-6, 140e-6))
+    assert found["iref_ratio"] == pytest.approx([1, 1, 1], abs=1e-3)
+    assert found["t_start_us"][1] == pytest.approx(20e-3 * math.log(10), abs=5e-3)
+
+    # The third start counts from the supply crossing 90% at 35.44 us.
+    assert found["t_start_us"][2] == pytest.approx(0.06 + 20e-3 * math.log(10), abs=5e-3)
 
 
 def test_startup_dead_reference_is_refused():
-    found = startup.figures(startup_plot(5e-6, 5e-6))
+    found = startup.figures(startup_plot(40e-6, 40e-6))
     assert all(math.isnan(value) for value in found["iref_ratio"])
+
+
+def test_startup_dead_after_the_dip():
+    plot = startup_plot(140e-6, 140e-6)
+    time, current = plot.vectors["time"], plot.vectors["i(vcore_s)"]
+    current[time > 30.1e-6] = -90e-9
+    found = startup.figures(plot)
+    assert found["iref_ratio"][:2] == pytest.approx([1, 1], abs=1e-3)
+    assert found["iref_ratio"][2] < 0.01 and math.isnan(found["t_start_us"][2])
 
 
 def test_supply_current_sign_and_scale():

@@ -5,8 +5,8 @@ from measure.benches.common import run, vectors
 
 GAIN = 1.5
 WINDOW = (4.8e-6, 5e-6)
-PAIR = "@m.xdut.xamp.xcore.xota.xm2a.msky130_fd_pr__pfet_01v8_lvt"
-TAIL = "@m.xdut.xamp.xcore.xota.xm5a.msky130_fd_pr__pfet_01v8"
+PAIR = "@m.xpair.msky130_fd_pr__pfet_01v8_lvt"
+TAIL = "@m.xtail.msky130_fd_pr__pfet_01v8"
 
 
 def margin(time, vds, vdsat):

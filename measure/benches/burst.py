@@ -27,7 +27,8 @@ def bursts(time, enable):
 
 def figures(chosen):
     time, enable, out, vref = vectors(chosen, "time", "v(en)", "v(out)", "v(vref)")
-    found = {"t_wake_us": [], "error_mv": [], "overshoot_mv": [], "slew_v_per_us": [], "warm_dip_mv": [], "hold_droop_mv": []}
+    found = {"t_wake_us": [], "error_mv": [], "overshoot_mv": [], "slew_v_per_us": [], "warm_dip_mv": [], "hold_droop_mv": [],
+             "t_wake_warm_us": [], "warm_peak_mv": []}
     pulses = bursts(time, enable)
     for index, (kind, (rise, fall)) in enumerate(zip(KINDS, pulses)):
         target = GAIN * transient.value_at(time, vref, rise + CHECK_DELAY)
@@ -54,10 +55,20 @@ def figures(chosen):
             before = pulses[index - 1][1] + DROOP_DELAY
             found["hold_droop_mv"].append(abs(transient.value_at(time, out, before) - start) * 1e3)
             if abs(start - target) > WARM_LIMIT:
-                found["warm_dip_mv"].append(float("nan"))
+                for name in ("warm_dip_mv", "t_wake_warm_us", "warm_peak_mv"):
+                    found[name].append(float("nan"))
                 error = float("nan")
             else:
                 found["warm_dip_mv"].append((start - transient.minimum(time, out, rise, fall)) * 1e3)
+                try:
+                    found["t_wake_warm_us"].append(transient.settling_time(time, out, rise, fall, BAND, target, EXPECTED_BAND) * 1e6)
+                except NotSettled:
+                    found["t_wake_warm_us"].append(float("nan"))
+
+                # largest excursion from the final value either way
+                final = transient.average(time, out, fall - 0.1e-6, fall)
+                high, low = transient.maximum(time, out, rise, fall), transient.minimum(time, out, rise, fall)
+                found["warm_peak_mv"].append(max(high - final, final - low) * 1e3)
         found["error_mv"].append(error)
     return found
 

@@ -16,7 +16,8 @@ def starts(time, supply, enable):
     """(trigger, end) of each start: the supply ramp, EN rising after it, and the supply's return from a dip."""
     level = float(supply.max())
     rises = transient.crossings(time, supply, 0.9 * level, "rise")
-    dips = transient.crossings(time, supply, 0.9 * level, "fall")
+    # End the second start where the dip begins, so the window holds no falling supply.
+    dips = transient.crossings(time, supply, 0.999 * level, "fall")
     enable_rises = transient.crossings(time, enable, 0.5 * level, "rise")
     enable_falls = transient.crossings(time, enable, 0.5 * level, "fall")
     if len(rises) != 2 or len(dips) != 1 or len(enable_falls) != 1:
