@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/hulra.toml
 CORNER ?= tt
 
-.PHONY: setup burst bench test signoff lock clean
+.PHONY: setup burst bench test signoff lock clean crossings mismatch layout layout-png
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -20,6 +20,30 @@ test:
 
 signoff:
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# Every crossing runs even when one misses a row, so each failure is recorded.
+crossings:
+	-signoff sim crossings/hulra_crossings.toml loop --corner ss_cold --samples 0 -j 1 --out build/sim/cross_loop_ss_cold
+	-signoff sim crossings/hulra_crossings.toml loop --corner ss_cold --at vdd=1.98 --samples 0 -j 1 --out build/sim/cross_loop_ss_cold_1v98
+	-signoff sim crossings/hulra_crossings.toml loop --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/sim/cross_loop_ff_hot_1v62
+	-signoff sim crossings/hulra_crossings.toml loop --corner ss_low_rc --samples 0 -j 1 --out build/sim/cross_loop_ss_low_rc
+	-signoff sim crossings/hulra_crossings.toml loop --corner ff_high_rc --samples 0 -j 1 --out build/sim/cross_loop_ff_high_rc
+	-signoff sim crossings/hulra_crossings.toml powerdown --corner ss_cold --samples 0 -j 1 --out build/sim/cross_powerdown_ss_cold
+	-signoff sim crossings/hulra_crossings.toml powerdown --corner ss_cold --at vdd=1.98 --samples 0 -j 1 --out build/sim/cross_powerdown_ss_cold_1v98
+	-signoff sim crossings/hulra_crossings.toml powerdown --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/sim/cross_powerdown_ff_hot_1v62
+	-signoff sim crossings/hulra_crossings.toml powerdown --corner ss_low_rc --samples 0 -j 1 --out build/sim/cross_powerdown_ss_low_rc
+	-signoff sim crossings/hulra_crossings.toml powerdown --corner ff_high_rc --samples 0 -j 1 --out build/sim/cross_powerdown_ff_high_rc
+
+mismatch:
+	-signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner tt -j 3 --out build/sim/mismatch_tt
+	-signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner ss_cold -j 3 --out build/sim/mismatch_ss_cold
+	-signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner ff_hot -j 3 --out build/sim/mismatch_ff_hot
+
+layout:
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/hulra_core.py build/gds/hulra_core.gds
+
+layout-png: layout
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/gds/hulra_core.gds doc/img/hulra_core_layout.png
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

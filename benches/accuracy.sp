@@ -18,7 +18,7 @@ xrail OUT 0 hulra_rail
 * saturation replicas
 * Bench copies of a pair half and a tail unit sit at the core's node voltages, so their vdsat gives the margins
 * without probing a device inside the drawn core. Their own mismatch draw moves vdsat by well under a millivolt.
-bcs rep_cs 0 v=v(xdut.xamp.xcore.xota.cs)
+bcs rep_cs 0 v=v(xdut.xamp.xcore.cs)
 bvo1 rep_vo1 0 v=v(xdut.xamp.vo1)
 bpbias rep_pbias 0 v=v(xdut.xamp.xcore.pbias)
 bvdd rep_vdd 0 v=v(VDD)

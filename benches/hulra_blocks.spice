@@ -1,7 +1,7 @@
 * Hulra blocks and levels
 
-.include ../spice/hulra_ota.spice
-.include ../spice/hulra_bias.spice
+* hulra_ota and hulra_bias are left out, since the hulra_core cell brings them, drawn or as schematics.
+
 .include ../spice/hulra_div.spice
 .include ../spice/hulra_pd.spice
 .include ../spice/hulra_core.spice

@@ -4,47 +4,52 @@ Hulra bias start-up
 .include ../spice/hulra_pd.spice
 .include rail.spice
 .param vdd=1.8
-
-* forced operating point
-* The .nodeset puts this copy in the working state, and its core supply current is the reference for every start.
-* hulra_pd has a supply of its own, so the core's current is read alone.
-vcore_f core_f_source 0 {vdd}
-rcore_f core_f_source VDD_F 1
-vpd_f pd_f_source 0 {vdd}
-rpd_f pd_f_source VPD_F 1
-ven_f en_f_source 0 {vdd}
-ren_f en_f_source EN_F 50
-vvref_f vref_f_source 0 0.6
-rvref_f vref_f_source VREF_F 1k
-xpd_f VPD_F 0 EN_F HOLD_F HOLD_B_F VO1_F CC_IN_F DIV_LOW_F hulra_pd
-xcore_f VDD_F 0 HOLD_F HOLD_B_F VREF_F FB_F OUT_F VO1_F CC_IN_F hulra_core
-xdiv_f OUT_F FB_F DIV_LOW_F 0 hulra_div
-xrail_f OUT_F 0 hulra_rail
-.nodeset v(xcore_f.pbias)={vdd-1.15}
+.csparam supply={vdd}
 
 * starts: power-up with EN high, EN rising after the supply, and a supply dip with EN high
 * The dip falls to 0.3 V in 0.5 us, stays 4.5 us and returns in 0.5 us, and the run ends 14.5 us after it.
-vcore_s core_s_source 0 pwl(0 0 10u {vdd} 30u {vdd} 30.5u 0.3 35u 0.3 35.5u {vdd})
-rcore_s core_s_source VDD_S 1
-vpd_s pd_s_source 0 pwl(0 0 10u {vdd} 30u {vdd} 30.5u 0.3 35u 0.3 35.5u {vdd})
-rpd_s pd_s_source VPD_S 1
-ven_s en_s_source 0 pwl(0 0 10u {vdd} 15u {vdd} 15.001u 0 20u 0 20.001u {vdd})
-ren_s en_s_source EN_S 50
-vvref_s vref_s_source 0 0.6
-rvref_s vref_s_source VREF_S 1k
-xpd_s VPD_S 0 EN_S HOLD_S HOLD_B_S VO1_S CC_IN_S DIV_LOW_S hulra_pd
-xcore_s VDD_S 0 HOLD_S HOLD_B_S VREF_S FB_S OUT_S VO1_S CC_IN_S hulra_core
-xdiv_s OUT_S FB_S DIV_LOW_S 0 hulra_div
-xrail_s OUT_S 0 hulra_rail
+* hulra_pd has a supply of its own, so the core's current is read alone.
+vcore core_source 0 pwl(0 0 10u {vdd} 30u {vdd} 30.5u 0.3 35u 0.3 35.5u {vdd})
+vcore_op core_op core_source dc 0
+rcore core_op VDD 1
+vpd pd_source 0 pwl(0 0 10u {vdd} 30u {vdd} 30.5u 0.3 35u 0.3 35.5u {vdd})
+vpd_op pd_op pd_source dc 0
+rpd pd_op VPD 1
+ven en_source 0 pwl(0 0 10u {vdd} 15u {vdd} 15.001u 0 20u 0 20.001u {vdd})
+ven_op en_op en_source dc 0
+ren en_op EN 50
+vvref vref_source 0 0.6
+rvref vref_source VREF 1k
+xpd VPD 0 EN HOLD HOLD_B VO1 CC_IN DIV_LOW hulra_pd
+xcore VDD 0 HOLD HOLD_B VREF FB OUT VO1 CC_IN hulra_core
+xdiv OUT FB DIV_LOW 0 hulra_div
+xrail OUT 0 hulra_rail
+
+* forced operating point
+* The same instance is first solved at full supply with EN high and pbias set near its working level, so the
+* reference current carries this sample's own mismatch.
+.nodeset v(xcore.pbias)={vdd-1.15}
 
 * integrate with gear
 * The trapezoidal rule makes the supply currents alternate from one time point to the next at ss and -40 C.
 .options method=gear
 
-.tran 1n 50u
 .control
-save v(en_s) v(vdd_s) v(out_s) i(vcore_f) i(vcore_s) v(xcore_s.xbias.start)
-run
-write startup.raw
+* solve the forced operating point
+alter vcore_op dc = $&supply
+alter vpd_op dc = $&supply
+alter ven_op dc = $&supply
+op
+let forced = i(vcore_op)
+set forced_current = "$&forced"
+
+* run the three starts
+alter vcore_op dc = 0
+alter vpd_op dc = 0
+alter ven_op dc = 0
+save v(en) v(vdd) v(out) i(vcore_op) v(xcore.xbias.start)
+tran 1n 50u
+let iforced = $forced_current + 0 * time
+write startup.raw v(en) v(vdd) v(out) i(vcore_op) iforced v(xcore.xbias.start)
 .endc
 .end

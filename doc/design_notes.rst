@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first whole circuit was designed, with its cause and the fix that is now in
-the netlist or bench. A figure that names a bench comes from ``signoff run signoff/hulra.toml`` of 2026-12-25 on
-the schematic netlists. The other figures come from ngspice runs of the block alone in scratch testbenches, which
-were not kept.
+Each entry is a failure met while the circuit was designed, with its cause and the fix that is now in the netlist,
+layout or bench. A figure that names a bench comes from ``signoff run signoff/hulra.toml`` of 2026-12-25 on the
+schematic netlists, or from the ``signoff sim`` run named beside it. The other figures come from ngspice runs of the
+block alone in scratch testbenches, which were not kept.
 
 OTA and divider
 ---------------
@@ -56,6 +56,38 @@ Injection overshoot
    With the injection device at L = 1 um, the bias current overshot to about 2 times its final value after hold
    fell. L = 2 um brings the peak down to 1.4 to 1.5 times at the three corners.
 
+Bias dead after a supply dip
+   With EN held high, VDD falling from 1.62 V to 0.3 V in 0.5 us, staying there 4.5 us and returning in 0.5 us
+   left the bias off at ss_cold (OUT 0.1 mV, 91 nA from VDD after the supply had returned) in a scratch testbench.
+   The latch was armed only by hold, so once the detector node had been charged it stayed high through the dip and
+   the injection never fired again. A re-arm pull-down on the detector node (xrearma to xrearme) now drains it
+   whenever the detector unit stops conducting. It draws about 1.4 uA at tt and 1.15 uA at ss_cold while the bias
+   runs, and nothing while EN is low, because hold then holds the node at VSS. OUT returned to 0.8999 V at every
+   corner in the same testbench, and the startup bench now keeps the dip as its third start (iref_ratio 1.000 at
+   tt, ss_cold and ff_hot in ``signoff sim signoff/hulra.toml startup``).
+
+Latch held untripped under mismatch
+   With one detector unit, 2 of 30 mismatch samples of the startup bench at ss_cold read iref_ratio 0.754 and
+   0.758 (``signoff sim signoff/hulra.toml startup --corner ss_cold --samples 30``). Every start of those samples
+   ended in the working state, but the forced operating point had found a second state with ready at 0.72 V, the
+   latch untripped and the injection half on, drawing 114 uA against 86 uA. There the detector's 3.8 uA was
+   matched by the keeper (2.7 uA) and the re-arm pull-down (1.1 uA). At ss, 1.62 V and -40 C the keeper's full-VDD
+   gate makes it almost as strong as one working pbias unit, so the start had relied on the injection's current
+   overshoot to trip the latch, and the re-arm current took the rest of the margin. A second detector unit now
+   doubles what the detector can source, and all 30 samples read 1.000. The earlier trip lowers the rising slew
+   in the first 0.2 us at ss_cold from 7.2 to 5.2 V/us and lengthens the slower cold wake-up there from 0.41 to
+   0.46 us, and it lowers the warm dip from 120 to 41 mV (``signoff sim signoff/hulra.toml burst --corner
+   ss_cold --schematic``).
+
+Re-arm device length
+   The re-arm pull-down was first one 0.42/20 device. As with the keeper, the transient then stopped at its first
+   time point at ss_cold. Five 0.42/8 devices in series give the same weak current and run at every corner.
+
+Second start window
+   The second start of the startup bench first ended where the supply had fallen to 90% of its level. At ss_cold,
+   where the level is 1.62 V, the averaging window then held 60 ns of falling supply, and iref_ratio read 0.985.
+   The start now ends where the supply leaves its level, and reads 1.000.
+
 Power-down sequencer
 --------------------
 
@@ -73,6 +105,43 @@ Short EN pulses
    An EN-low pulse of 3 to 4 ns let sw_cc close about 50 ps before hold fell, at tt and ff, because the hold_b delay
    chain still held its old level. sw_cc is now gated by a chain (hb_rise) whose every stage hold and hold_b reset at
    once, and pulses of 1 to 4 ns showed no overlap at any corner.
+
+Layout of the core
+------------------
+
+The failures below were met while layout/hulra_core.py was brought to a clean ``signoff run signoff/hulra_core.toml
+--only drc,lvs``. The drawn core measures 88.38 by 142.68 um (12610 um2) and carries 721.5 fF of extracted wiring.
+
+Resistor implant spacing
+   Each res_high_po strip had its own rpm, and at a 2.41 um strip pitch the rpm shapes were 0.6 um apart (rpm.2
+   asks for 0.84 um). One rpm, psdm and npc now cover the group of four strips.
+
+Implant spacing between islands
+   Islands in a row were 0.6 um apart, and the 0.125 um implant enclosure left 0.35 um between nsdm or psdm shapes
+   (nsdm.1 and psdm.1 ask for 0.38 um). The islands are now 0.7 um apart.
+
+Met1 notches at the n-tap
+   The vdd n-tap was tied every 3 um, and some ties landed 0.02 to 0.07 um beside a vdd column, which left met1
+   notches and two overlapping via1 cuts. The tap is now tied under the vdd columns.
+
+Short met3 buses
+   The cc_in and hold_b buses reach a single track and were 0.5 um long, under the 0.24 um2 met3 area rule. Every
+   bus now runs 0.4 um past its end vias.
+
+inp shorted to inn
+   With the middle channel of the pair ordered cs, inn, inp, cs, gate wires of the two rows at the same x crossed
+   on met1, and LVS found inp and inn shorted. Each row now has its own inn and inp track, which also gives both
+   inputs the same neighbours (12.43 fF each to cs).
+
+Latch-up spacing in the bias row
+   Once the keeper, the re-arm chain and the latch logic shared one row, the middle of the bias NMOS row lay about
+   16 um from the vss ring, over Magic's 15 um limit (LU.2). A vss p-tap strip now runs under the bias row, and it
+   starts 0.2 um further in to clear the ring's psdm.
+
+Miller capacitor size
+   Cc is one 31.6 by 31.6 um MIM. That passes both DRC decks and LVS and the kit's model has no size limit, but it
+   is larger than the 30 um that Magic's own cap_mim_m3_1 generator allows. Note this before you reuse the cell
+   with another flow.
 
 Benches
 -------
@@ -93,5 +162,19 @@ OUT falls by about 25 mV in the first 0.5 us after EN falls (0.900 V to 0.874 V 
 then by about 5 mV over the rest of the 5 us off interval. The fast part is charge shared with the rail once the
 divider floats: the feed-forward capacitor across R1 and the divider's own nodes move toward OUT. The warm start
 therefore begins near 0.87 V, and warm_dip_mv is taken from that level. This is not fixed yet.
+
+The warm start (burst 3) is only a little faster than a start from 0 V. In ``signoff sim signoff/hulra.toml burst``
+it settles to 2 mV in 0.20 us at tt, 0.28 us at ss_cold and 0.21 us at ff_hot (t_wake_warm_us), against 0.26,
+0.41 and 0.21 us for the slower cold start, and OUT moves by up to 156, 146 and 207 mV from its final value
+(warm_peak_mv). The Hulra architecture (section Warm start) names two charge-sharing steps as the main causes:
+FB and the divider's nodes float up toward OUT through R1 and the feed-forward capacitor when EN falls, and FB
+steps back to 2/3 of OUT through the same capacitor when EN rises, which kicks INN while the bias is still
+starting. These were not separated by simulation here. Improving the warm start is later work, and
+wakeup_warm holds it to the wake-up limit meanwhile.
+
+Burst 2 starts from a 0 V rail with the Miller charge held and overshoots by 189 mV at tt, 255 mV at ss_cold and
+123 mV at ff_hot (overshoot_mv), while burst 1, with no charge held, overshoots by under 2 mV. The held charge therefore makes a
+start from 0 V worse. Its mechanism was not studied by simulation here. No change is made, the figure stays
+printed, and the datasheet will state it.
 
 The device comments in the SPICE files sit on their own lines, because Netgen warns on inline comments.

@@ -76,3 +76,63 @@ ff_hot unless noted.
        EN falls to the next EN rise, and refuses burst 3 (its error and warm_dip_mv become nan) when OUT has moved
        more than 50 mV from 1.5 VREF before EN rises.
      - hold_droop (project row, at most 20 mV), warm_dip and function at every corner
+
+Second round
+------------
+
+The first circuit was then read as netlists and waveforms at the three corners, and two scratch testbenches tried a
+supply dip and short EN pulses on it (R3-1 to R3-3). The plan for the layout was read by hand, with nothing
+simulated (R3-4 and R3-5). EN pulses of 2, 10 and 50 ns low and 20, 100 and 300 ns high recovered to within 0.2 mV
+at every corner, and ff at 1.62 V and 85 C gave 63.4 dB of gain, 64.1 degrees of phase margin and a wake-up of
+0.28 us, so neither needed a change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - serious
+     - VDD dips from 1.62 V to 0.3 V for 4.5 us with EN high at ss_cold. After it returns, OUT is 0.1 mV and the
+       supply current 92 nA, because the start-up latch is armed only by hold and never fires again.
+     - A re-arm pull-down (five 0.42/8 NMOS in series, gates on VDD) drains the detector node whenever the detector
+       unit stops conducting, so the latch fires again. It draws 1.15 to 1.4 uA while the bias runs and nothing
+       while EN is low.
+     - bias_startup, with the dip as the startup bench's third start, at every corner, and bias_startup_mismatch
+       (project row, 30 samples at ss_cold and ff_hot)
+   * - R3-2
+     - moderate
+     - The warm start settles to 2 mV in 0.22 us at tt against 0.26 us from 0 V, with a dip and a rise of about
+       80 mV, and no figure shows it.
+     - The burst bench prints t_wake_warm_us and warm_peak_mv. The causes are in the design notes, and improving
+       the warm start is later work.
+     - wakeup_warm (project row, at most 1.5 us) at every corner; ``tests/test_benches.py`` recovers a known warm
+       dip
+   * - R3-3
+     - moderate
+     - Burst 2 (0 V rail, Miller charge held) overshoots by 206 to 275 mV, while burst 1 (0 V rail, no charge held)
+       has none and settles sooner.
+     - No change. Both starts meet wakeup, and the datasheet will state the overshoot.
+     - wakeup at every corner; the burst bench prints overshoot_mv
+   * - R3-4
+     - serious
+     - Capacitance-only extraction leaves every DC figure equal to the schematic's, so a DC row on the core cannot
+       fail for any layout that passes LVS. A pair drawn A A over B B with no dummies passes every check, since
+       mismatch has no position.
+     - The core's row is core_phase_margin, a Tian probe on the core alone with cc_in tied to vo1, which parasitics
+       move. A test reads the written GDS and checks the pair's gate-area centroids and the dummies.
+     - core_phase_margin in ``signoff/hulra_core.toml``; ``tests/test_layout.py``; the planted layout fault
+       pair_gate_swap fails LVS
+   * - R3-5
+     - serious
+     - Once hulra_core is the leaf cell, a bench that instantiates hulra_bias or hulra_ota by name keeps their
+       schematic copies, so the startup bench would never start the drawn bias. The accuracy bench probed @m
+       devices inside the core, which extraction renumbers.
+     - The startup bench is built on hulra_core and reads the core's supply current. The accuracy bench takes the
+       saturation margins from bench replicas of a pair half and a tail unit held at the core's node voltages. No
+       bench names a block below hulra_core or probes a device inside it.
+     - bias_startup and output_error judged on the extracted core

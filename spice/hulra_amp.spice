@@ -6,12 +6,11 @@ xdiv OUT FB div_low VSS hulra_div
 xpd VDD VSS EN hold hold_b vo1 cc_in div_low hulra_pd
 
 * estimated wire loads
-* These stand for routing between the blocks and are dropped once the blocks are drawn.
-cw_vo1 vo1 VSS 20f
+* These stand for the routes between the blocks, which are not drawn. vo1 and OUT lost theirs once the core was
+* drawn, since its extracted wiring (52 fF and 158 fF) holds most of those nets.
 cw_cc_in cc_in VSS 10f
 cw_fb FB VSS 30f
 cw_inn INN VSS 20f
-cw_out OUT VSS 50f
 cw_div_low div_low VSS 20f
 cw_hold hold VSS 20f
 cw_hold_b hold_b VSS 20f

@@ -23,10 +23,13 @@ xm2d pbias nbias source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 xr1 source vss vss sky130_fd_pr__res_high_po w=1.41 l=36
 
 * Start-up latch
-* Hold arms the latch, and it trips once the detector unit carries about 70 percent of its working current, so only
-* the re-arm current flows after the start.
+* Hold arms the latch, and it trips once the detector units carry about 40 percent of their working current at
+* ss and -40 C, so only the re-arm current flows after the start.
 * The injection pulls pbias rather than nbias because it must stay on until the mirror conducts, and most of the charge sits on the loads on pbias.
-xdetect ready pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Two detector units keep the keeper and re-arm at about 60 percent of what they can source at ss and -40 C. With
+* one, the operating point at ss and -40 C held a state with the latch untripped and the injection on.
+xdetecta ready pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdetectb ready pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Two long devices in series make the keeper weak against the detector
 xkeepa ready ready_b keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkeepb keep ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42

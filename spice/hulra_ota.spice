@@ -1,6 +1,6 @@
 * Hulra two-stage Miller OTA
 
-.subckt hulra_ota vdd vss inp inn out pbias vo1 cc_in
+.subckt hulra_ota vdd vss inp inn out pbias vo1 cc_in cs
 
 * tail current source, 4 units of the bias mirror
 xm5a cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -104,8 +104,8 @@ def startup_plot(forced, started):
         inside = (time >= start) & (time < stop)
         current[inside] = started * (1 - np.exp(-(time[inside] - start) / 20e-9))
     current[((time > 15.01e-6) & (time < 20e-6)) | ((time > 30.1e-6) & (time < 35.5e-6))] = 0
-    return plot_of(time, {"v(en_s)": en, "v(vdd_s)": supply_level, "i(vcore_f)": np.full_like(time, -forced),
-                          "i(vcore_s)": -current, startup.START_GATE: np.zeros_like(time)})
+    return plot_of(time, {"v(en)": en, "v(vdd)": supply_level, "iforced": np.full_like(time, -forced),
+                          "i(vcore_op)": -current, startup.START_GATES[1]: np.zeros_like(time)})
 
 
 def test_startup_ratio_and_time():
@@ -124,7 +124,7 @@ def test_startup_dead_reference_is_refused():
 
 def test_startup_dead_after_the_dip():
     plot = startup_plot(140e-6, 140e-6)
-    time, current = plot.vectors["time"], plot.vectors["i(vcore_s)"]
+    time, current = plot.vectors["time"], plot.vectors["i(vcore_op)"]
     current[time > 30.1e-6] = -90e-9
     found = startup.figures(plot)
     assert found["iref_ratio"][:2] == pytest.approx([1, 1], abs=1e-3)

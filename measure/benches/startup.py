@@ -5,11 +5,12 @@ from measure.benches.common import run, vectors
 
 # Every PMOS of the core is a pbias unit, so its supply current is a fixed multiple of the bias current.
 DESIGN_CURRENT = 140e-6
-# iref_ratio is refused unless the forced copy draws at least half the design current.
+# iref_ratio is refused unless the forced operating point draws at least half the design current.
 LEAST_REFERENCE = 0.5 * DESIGN_CURRENT
 SETTLE_SHARE = 0.1
 END_WINDOW = 0.2e-6
-START_GATE = "v(xcore_s.xbias.start)"
+# Extraction flattens the core, so the gate net is xbias_start there and xbias.start in the schematic.
+START_GATES = ("v(xcore.xbias.start)", "v(xcore.xbias_start)")
 
 
 def starts(time, supply, enable):
@@ -29,8 +30,11 @@ def starts(time, supply, enable):
 
 
 def figures(chosen):
-    time, enable, supply, forced, started, gate = vectors(
-        chosen, "time", "v(en_s)", "v(vdd_s)", "i(vcore_f)", "i(vcore_s)", START_GATE)
+    time, enable, supply, forced, started = vectors(chosen, "time", "v(en)", "v(vdd)", "iforced", "i(vcore_op)")
+    present = [name for name in START_GATES if name in chosen.vectors]
+    if len(present) != 1:
+        raise MeasureError(f"expected one of {', '.join(START_GATES)} in the plot")
+    gate = chosen.vectors[present[0]]
     reference = -transient.average(time, forced, float(time[0]), float(time[-1]))
     found = {"icore_ua": [reference * 1e6], "iref_ratio": [], "t_start_us": [], "start_gate_mv": []}
     for trigger, end in starts(time, supply, enable):
