@@ -5,7 +5,7 @@ import csv
 import pytest
 
 from measure import MeasureError
-from measure.table import table
+from measure.table import compared, table
 
 CONFIGURATION = """
 [[spec]]
@@ -61,3 +61,14 @@ def test_garbled_values_refused(tmp_path):
     (tmp_path / "values.csv").write_text("nothing useful here\n")
     with pytest.raises(MeasureError):
         table(tmp_path / "rows.toml", tmp_path / "values.csv")
+
+
+def test_schematic_and_extracted_side_by_side(tmp_path):
+    write(tmp_path, [("gain", "tt", 70), ("gain", "ff_hot", 62)])
+    (tmp_path / "values.csv").rename(tmp_path / "schematic.csv")
+    write(tmp_path, [("gain", "tt", 69), ("gain", "ss_cold", 74), ("gain", "ff_hot", 61)])
+    lines = compared(tmp_path / "rows.toml", tmp_path / "schematic.csv", tmp_path / "values.csv")
+    found = [cell.strip() for cell in cells(lines, "gain")]
+    assert found[2:8] == ["70", "69", "not run", "74", "62", "61"]
+    assert found[8] == "ff_hot"
+    assert [cell.strip() for cell in cells(lines, "error")][2:8] == ["not run"] * 6
