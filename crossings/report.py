@@ -61,6 +61,15 @@ def records(folder):
         return list(csv.DictReader(stream))
 
 
+def netlists(folder):
+    """Which cells a run simulated as extracted and which as schematics, from the netlists that signoff wrote."""
+    kinds = {"extracted": [], "schematic": []}
+    for path in sorted((Path(folder) / "netlists").glob("*.spice")):
+        cell, _, rest = path.name.partition(".")
+        kinds["schematic" if rest == "schematic.spice" else "extracted"].append(cell)
+    return "; ".join(f"{', '.join(cells)} {kind}" for kind, cells in kinds.items() if cells) or "unknown"
+
+
 def list_table(header, lines, widths):
     text = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
     for cells in [header] + lines:
@@ -92,7 +101,7 @@ def crossing_tables(configuration, makefile):
             continue
         for record in found:
             row, value = by_name[record["row"]], float(record["value"])
-            figures.append([case, bench, row["name"], f"{value:.4g}", limit(row), record["netlist"], status(row, value)])
+            figures.append([case, bench, row["name"], f"{value:.4g}", limit(row), netlists(folder), status(row, value)])
     run_table = list_table(["Crossing", "Bench", "Conditions", "Command"], runs, [14, 10, 26, 50])
     header = ["Crossing", "Bench", "Row", "Value", "Limit", "Netlist", "Status"]
     figure_table = list_table(header, figures, [16, 12, 16, 10, 18, 12, 10])
@@ -167,9 +176,8 @@ def mismatch_tables(configuration, makefile):
                 bound = limit(row) if "min" in row or "max" in row else "none"
                 lines.append([row["name"], label, bound, centre] + summary(row, chosen))
         header = ["Row", "Figure", "Limit", "Nominal", "Mean", "Sigma", "Min", "Max", "Worst", "Status"]
-        netlists = ", ".join(sorted({record["netlist"] for record in records(folder) or []})) or "unknown"
         table = list_table(header, lines, [16, 14, 14, 8, 8, 8, 8, 8, 14, 10])
-        tables.append((corner, shlex.join(words), len(samples), netlists, table))
+        tables.append((corner, shlex.join(words), len(samples), netlists(folder), table))
     return tables
 
 
@@ -184,8 +192,8 @@ def main():
     print("\n".join(run_table + [""] + figure_table + [""]))
 
     # print one mismatch table a corner
-    for corner, command, samples, netlists, table in mismatch_tables(arguments.configuration, arguments.makefile):
-        print(f"{corner}: ``{command}``, netlist {netlists}, {samples} samples\n")
+    for corner, command, samples, simulated, table in mismatch_tables(arguments.configuration, arguments.makefile):
+        print(f"{corner}: ``{command}``, netlists: {simulated}, {samples} samples\n")
         print("\n".join(table + [""]))
 
 

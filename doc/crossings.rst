@@ -4,9 +4,9 @@ Crossings and mismatch
 Hulra is signed off at three corners: tt, ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot
 (ff, 1.98 V, 85 C, low resistors and capacitors). Each extreme moves the supply, the temperature and the passives
 the way that usually goes with its transistors. The crossings move them against each other, and the mismatch runs
-repeat the burst and loop benches over 30 fixed-seed samples at each of the three corners. Every figure in this
-guide comes from the schematic netlists of hulra_core, hulra_div and hulra_pd, because ``signoff/hulra.toml`` gives
-hulra_core no layout yet, and every run was made on 2026-12-25.
+repeat the burst and loop benches over 30 fixed-seed samples at each of the three corners. Every figure in the
+result sections below comes from the extracted core (hulra_core as Magic extracted it from the layout) with
+hulra_div and hulra_pd as schematics, and every run was made on 2026-12-25.
 
 Configuration
 -------------
@@ -42,12 +42,12 @@ It adds two corners in which the passives go against the transistors:
      - high
      - high
 
-Both are set at 85 C and 1.98 V, the harder case for the two benches that are run at the crossings. With ss
-transistors, the low Miller capacitor and nulling resistor raise the loop's crossover (6.5 MHz against 3.9 MHz at
-ss_cold, both at -40 C and 1.62 V), and the phase margin is lowest hot at the high supply. With ff transistors and
-high passives, the margin stays near 75 degrees at every temperature and supply, so the off current decides the
-case, and leakage is largest hot at the high supply. The choice was made from this sweep, run with
-``signoff sim crossings/hulra_crossings.toml loop powerdown --corner ss_low_rc,ff_high_rc --at temp=-40,85 --at
+Both are set at 85 C and 1.98 V, the harder case for loop and powerdown. With ss transistors, the low Miller
+capacitor and nulling resistor raise the loop's crossover (6.5 MHz against 3.9 MHz at ss_cold, both at -40 C and
+1.62 V), and the phase margin is lowest hot at the high supply. With ff transistors and high passives, the margin
+stays near 75 degrees at every temperature and supply, so the off current decides the case, and leakage is largest
+hot at the high supply. The choice was made from this sweep, run on the schematic netlists before the core was
+drawn, with ``signoff sim crossings/hulra_crossings.toml loop powerdown --corner ss_low_rc,ff_high_rc --at temp=-40,85 --at
 vdd=1.62,1.98 --samples 0 -j 2 --out build/sim/cross_passive_sweep``:
 
 .. list-table::
@@ -100,8 +100,8 @@ vdd=1.62,1.98 --samples 0 -j 2 --out build/sim/cross_passive_sweep``:
      - 75.14
      - 18.07
 
-Note that the slow wake-up case (ss transistors cold at the low supply) is not one of these two corners, because
-the burst bench is not run at the crossings.
+Note that the slow wake-up case (ss transistors cold at the low supply) is not one of these two corners. The
+startup bench covers the bias start there at ss_cold itself.
 
 The configuration also adds eight rows with ``samples = 30`` at tt, ss_cold and ff_hot, one for each figure in the
 mismatch tables below. The specification sets no limit on ``overshoot_mv`` or ``warm_peak_mv``, so
@@ -118,17 +118,18 @@ Running
      - What it runs
      - Time here
    * - ``make crossings``
-     - loop and powerdown at five crossings, one run and one folder under ``build/sim/`` each
-     - 16 s
+     - loop, powerdown and startup at five crossings, one run and one folder under ``build/sim/`` each
+     - about 3 min
    * - ``make mismatch``
      - burst and loop, the nominal run and 30 samples, at tt, ss_cold and ff_hot, with ``-j 3``
-     - 9 min 13 s
+     - about 25 min, with other runs on the same cores
    * - ``python3 -m crossings.report``
      - prints the tables of the two result sections from those folders
      - under 1 s
 
 Every line of both targets starts with ``-``, so each run is printed and made even when an earlier one misses a
-row. Keep to three cores. The crossing runs take one each and the mismatch runs ``-j 3``.
+row. The crossing runs take one core each and the mismatch runs three. Run ``make layout`` first, since both
+simulate the extracted core.
 
 The report script reads the ``spec/values.csv`` that each crossing run leaves in its folder, which holds the value
 of every row that the run judged. For the mismatch runs it reads each sample's
@@ -166,7 +167,8 @@ signoff/hulra.toml BENCH --corner tt -j 1 --out build/sim/cross_time_BENCH``, th
      -
    * - startup
      - 42.0 s
-     -
+     - Timed with a second, forced copy of the circuit. The bench now forces the same instance first and takes
+       about 20 s.
    * - accuracy
      - 55.2 s, failed, then 47.5 s
      - Its only row, output_error, has ``samples = 30``, so the command runs 30 samples and no nominal run. The
@@ -189,6 +191,10 @@ signoff/hulra.toml BENCH --corner tt -j 1 --out build/sim/cross_time_BENCH``, th
      - loop
      - phase_margin
      - The divider and its feed-forward capacitor are the feedback path, with the div_low switch closed.
+   * - hulra_core (bias start-up), hulra_pd (EN rising)
+     - startup
+     - bias_startup
+     - The three starts of the bias, with hulra_pd releasing hold and closing the compensation switch.
    * - hulra_pd
      - powerdown
      - supply_off
@@ -197,6 +203,11 @@ signoff/hulra.toml BENCH --corner tt -j 1 --out build/sim/cross_time_BENCH``, th
 
 Note that loop also contains hulra_pd, but with EN held high it only keeps the switches closed, so it does not
 exercise power-down.
+
+The start-up of the bias and the EN-rising sequence of hulra_pd are what the loop bench cannot show, and they fail
+first when the transistors are slow or the supply is low. The startup bench (power-up with EN high, EN rising after
+the supply, and a supply dip to 0.3 V with EN high) is therefore run at every crossing as well, although it is not
+the shortest bench of any block.
 
 Crossing results
 ----------------
@@ -251,8 +262,29 @@ Every crossing run uses ``--samples 0``, which leaves out the mismatch rows, so 
      - powerdown
      - ff, 1.98 V, 85 C, R high, C high
      - ``signoff sim crossings/hulra_crossings.toml powerdown --corner ff_high_rc --samples 0 -j 1 --out build/sim/cross_powerdown_ff_high_rc``
+   * - ss_cold
+     - startup
+     - ss, 1.62 V, -40 C, R high, C high
+     - ``signoff sim crossings/hulra_crossings.toml startup --corner ss_cold --samples 0 -j 1 --out build/sim/cross_startup_ss_cold``
+   * - ss_cold_1v98
+     - startup
+     - ss, 1.98 V, -40 C, R high, C high
+     - ``signoff sim crossings/hulra_crossings.toml startup --corner ss_cold --at vdd=1.98 --samples 0 -j 1 --out build/sim/cross_startup_ss_cold_1v98``
+   * - ff_hot_1v62
+     - startup
+     - ff, 1.62 V, 85 C, R low, C low
+     - ``signoff sim crossings/hulra_crossings.toml startup --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/sim/cross_startup_ff_hot_1v62``
+   * - ss_low_rc
+     - startup
+     - ss, 1.98 V, 85 C, R low, C low
+     - ``signoff sim crossings/hulra_crossings.toml startup --corner ss_low_rc --samples 0 -j 1 --out build/sim/cross_startup_ss_low_rc``
+   * - ff_high_rc
+     - startup
+     - ff, 1.98 V, 85 C, R high, C high
+     - ``signoff sim crossings/hulra_crossings.toml startup --corner ff_high_rc --samples 0 -j 1 --out build/sim/cross_startup_ff_high_rc``
 
-These are all the figures that a row judged in those runs:
+These are all the figures that a row judged in those runs. bias_startup prints one iref_ratio a start, and signoff
+keeps one copy of equal values, so a run shows two or three of them:
 
 .. list-table::
    :header-rows: 1
@@ -268,77 +300,148 @@ These are all the figures that a row judged in those runs:
    * - ss_cold
      - loop
      - phase_margin
-     - 79.55
+     - 79.02
      - at least 55 deg
-     - schematic
+     - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_cold_1v98
      - loop
      - phase_margin
-     - 76.54
+     - 76.02
      - at least 55 deg
-     - schematic
+     - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ff_hot_1v62
      - loop
      - phase_margin
-     - 64.06
+     - 63.75
      - at least 55 deg
-     - schematic
+     - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_low_rc
      - loop
      - phase_margin
-     - 61.8
+     - 61.51
      - at least 55 deg
-     - schematic
+     - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ff_high_rc
      - loop
      - phase_margin
-     - 75.14
+     - 74.63
      - at least 55 deg
-     - schematic
+     - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_cold
      - powerdown
      - supply_off
-     - 0.09536
+     - 0.09754
      - at most 500 nA
-     - schematic
+     - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_cold_1v98
      - powerdown
      - supply_off
-     - 0.1405
+     - 0.1426
      - at most 500 nA
-     - schematic
+     - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ff_hot_1v62
      - powerdown
      - supply_off
-     - 10.48
+     - 10.43
      - at most 500 nA
-     - schematic
+     - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_low_rc
      - powerdown
      - supply_off
-     - 0.9016
+     - 0.8592
      - at most 500 nA
-     - schematic
+     - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ff_high_rc
      - powerdown
      - supply_off
-     - 18.07
+     - 18.03
      - at most 500 nA
-     - schematic
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ss_cold
+     - startup
+     - bias_startup
+     - 1
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ss_cold
+     - startup
+     - bias_startup
+     - 1
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ss_cold_1v98
+     - startup
+     - bias_startup
+     - 1
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ss_cold_1v98
+     - startup
+     - bias_startup
+     - 1
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ff_hot_1v62
+     - startup
+     - bias_startup
+     - 0.9995
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ff_hot_1v62
+     - startup
+     - bias_startup
+     - 0.9995
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ss_low_rc
+     - startup
+     - bias_startup
+     - 1
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ss_low_rc
+     - startup
+     - bias_startup
+     - 1
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ff_high_rc
+     - startup
+     - bias_startup
+     - 1
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ff_high_rc
+     - startup
+     - bias_startup
+     - 1
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
 
-Every crossing meets its row. The lowest phase margin is 61.8 degrees at ss_low_rc, below the 63.3 degrees of
-ff_hot (nominal run of ``make mismatch``) and 6.8 degrees above the 55 degree limit. The highest off current is
-18.1 nA at ff_high_rc, against 500 nA.
+Every crossing meets its row. The lowest phase margin is 61.5 degrees at ss_low_rc, below the 63.0 degrees of
+ff_hot (nominal run of ``make mismatch``) and 6.5 degrees above the 55 degree limit. The highest off current is
+18.0 nA at ff_high_rc, against 500 nA. The bias comes back to its working current after every start at every
+crossing, the supply dip included (iref_ratio 0.9995 to 1.000).
 
 These benches were not run at any of the five crossings:
 
@@ -349,16 +452,12 @@ These benches were not run at any of the five crossings:
    * - Bench
      - Reason
    * - burst
-     - Longer than loop and powerdown (16.5 s at tt), and no block needs it as its shortest bench. It was run at
-       tt, ss_cold and ff_hot in the mismatch runs only.
+     - Longer than loop, powerdown and startup, and no block needs it as its shortest bench. It was run at tt,
+       ss_cold and ff_hot in the mismatch runs only.
    * - supply, openloop
      - Longer than loop and powerdown, and no block needs them as its shortest bench.
-   * - startup, accuracy
-     - Longer than loop and powerdown, and no block needs them as its shortest bench. accuracy's only row is a
-       mismatch row, so ``--samples 0`` would leave it with nothing to judge.
-
-Note that the EN-rising sequence of hulra_pd (hold released, then sw_cc closed after hb_rise) and the bias start-up
-are exercised only by supply, burst and startup, so no crossing covers them.
+   * - accuracy
+     - Its only row is a mismatch row, so ``--samples 0`` would leave it with nothing to judge.
 
 Mismatch
 --------
@@ -388,7 +487,9 @@ Where the burst bench prints a figure more than once a run, the tables keep each
      - burst 2
      - burst 3, the warm start
 
-Nominal is the run without mismatch in the same folder. Sigma is the sample standard deviation (n - 1) of the 30
+Sample numbers name draws of the extracted netlist, whose devices come in another order than the schematic's,
+so a sample number here is not the same draw as in a run on the schematic. Nominal is the run without mismatch in
+the same folder. Sigma is the sample standard deviation (n - 1) of the 30
 values. Worst is the sample with the least margin, which is the largest value for a row with a maximum or no limit
 and the smallest for a row with a minimum.
 
@@ -396,7 +497,7 @@ tt
 ~~
 
 ``signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner tt -j 3 --out build/sim/mismatch_tt``
-(schematic netlists, 30 samples):
+(hulra_core extracted; hulra_div, hulra_pd schematic, 30 samples):
 
 .. list-table::
    :header-rows: 1
@@ -415,129 +516,129 @@ tt
    * - wakeup_mismatch
      - t_wake_us #1
      - at most 1.5 us
-     - 0.2315
-     - 0.2323
-     - 0.00213
-     - 0.2282
-     - 0.2371
-     - 0.2371 (sample 13)
+     - 0.2639
+     - 0.265
+     - 0.00371
+     - 0.2596
+     - 0.2706
+     - 0.2706 (sample 20)
      - met
    * - wakeup_mismatch
      - t_wake_us #2
      - at most 1.5 us
-     - 0.2587
-     - 0.2543
-     - 0.0117
-     - 0.2247
-     - 0.2743
-     - 0.2743 (sample 13)
+     - 0.3141
+     - 0.3199
+     - 0.0137
+     - 0.286
+     - 0.3445
+     - 0.3445 (sample 13)
      - met
    * - wakeup_warm_mismatch
      - t_wake_warm_us
      - at most 1.5 us
-     - 0.2026
-     - 0.2029
-     - 0.00201
-     - 0.1967
-     - 0.2066
-     - 0.2066 (sample 9)
+     - 0.2273
+     - 0.2274
+     - 0.00266
+     - 0.2232
+     - 0.2314
+     - 0.2314 (sample 16)
      - met
    * - function_mismatch
      - error_mv #1
      - at most 15 mV
-     - 0.1235
-     - 2.145
-     - 1.24
-     - 0.03048
-     - 4.88
-     - 4.88 (sample 11)
+     - 0.1219
+     - 1.956
+     - 1.49
+     - 0.1138
+     - 5.222
+     - 5.222 (sample 18)
      - met
    * - function_mismatch
      - error_mv #2
      - at most 15 mV
-     - 0.1216
-     - 2.145
-     - 1.24
-     - 0.03117
-     - 4.881
-     - 4.881 (sample 11)
+     - 0.1217
+     - 1.956
+     - 1.49
+     - 0.1105
+     - 5.222
+     - 5.222 (sample 18)
      - met
    * - function_mismatch
      - error_mv #3
      - at most 15 mV
-     - 0.1217
-     - 2.145
-     - 1.24
-     - 0.03164
-     - 4.881
-     - 4.881 (sample 11)
+     - 0.1218
+     - 1.956
+     - 1.49
+     - 0.1112
+     - 5.222
+     - 5.222 (sample 18)
      - met
    * - hold_droop_mismatch
      - hold_droop_mv
      - at most 20 mV
-     - 4.857
-     - 4.855
-     - 0.00614
-     - 4.846
-     - 4.869
-     - 4.869 (sample 9)
+     - 5.121
+     - 5.121
+     - 0.00507
+     - 5.112
+     - 5.129
+     - 5.129 (sample 12)
      - met
    * - warm_dip_mismatch
      - warm_dip_mv
      - at most 200 mV
-     - 125.9
-     - 125.4
-     - 4.39
-     - 116.9
-     - 133
-     - 133 (sample 15)
+     - 68.88
+     - 67.41
+     - 5.85
+     - 57.95
+     - 78.48
+     - 78.48 (sample 17)
      - met
    * - overshoot_mismatch
      - overshoot_mv #1
      - none
-     - 0.00214
-     - 0.000448
-     - 0.000523
-     - 6.628e-05
-     - 0.002031
-     - 0.002031 (sample 19)
+     - 0.0001221
+     - 0.0002207
+     - 0.00037
+     - 2.78e-05
+     - 0.00183
+     - 0.00183 (sample 29)
      - printed only
    * - overshoot_mismatch
      - overshoot_mv #2
      - none
-     - 189.1
-     - 191.5
-     - 11.2
-     - 172.8
-     - 217.9
-     - 217.9 (sample 24)
+     - 235.3
+     - 238.4
+     - 11.6
+     - 206.7
+     - 255.6
+     - 255.6 (sample 5)
      - printed only
    * - warm_peak_mismatch
      - warm_peak_mv
      - none
-     - 156.5
-     - 155.6
-     - 4.45
-     - 146.9
-     - 163.8
-     - 163.8 (sample 15)
+     - 97.3
+     - 96.26
+     - 5.68
+     - 86.69
+     - 106.5
+     - 106.5 (sample 17)
      - printed only
    * - phase_margin_mismatch
      - pm_deg
      - at least 55 deg
-     - 70.18
-     - 70.29
-     - 0.395
-     - 69.47
-     - 71.15
-     - 69.47 (sample 7)
+     - 69.75
+     - 69.84
+     - 0.369
+     - 69.25
+     - 70.73
+     - 69.25 (sample 11)
      - met
 
 ss_cold
 ~~~~~~~
 
-``signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner ss_cold -j 3 --out
-build/sim/mismatch_ss_cold`` (schematic netlists, 30 samples):
+``signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner ss_cold -j 3 --out build/sim/mismatch_ss_cold``
+(hulra_core extracted; hulra_div, hulra_pd schematic, 30 samples):
 
 .. list-table::
    :header-rows: 1
@@ -556,129 +657,129 @@ build/sim/mismatch_ss_cold`` (schematic netlists, 30 samples):
    * - wakeup_mismatch
      - t_wake_us #1
      - at most 1.5 us
-     - 0.3191
-     - 0.3195
-     - 0.00312
-     - 0.3139
-     - 0.3295
-     - 0.3295 (sample 18)
+     - 0.359
+     - 0.3602
+     - 0.00521
+     - 0.3522
+     - 0.3703
+     - 0.3703 (sample 30)
      - met
    * - wakeup_mismatch
      - t_wake_us #2
      - at most 1.5 us
-     - 0.4118
-     - 0.4194
-     - 0.0215
-     - 0.3744
-     - 0.4687
-     - 0.4687 (sample 24)
+     - 0.4516
+     - 0.4634
+     - 0.0257
+     - 0.3889
+     - 0.5089
+     - 0.5089 (sample 13)
      - met
    * - wakeup_warm_mismatch
      - t_wake_warm_us
      - at most 1.5 us
-     - 0.276
-     - 0.2771
-     - 0.0026
-     - 0.2716
-     - 0.2836
-     - 0.2836 (sample 18)
+     - 0.2888
+     - 0.2896
+     - 0.0021
+     - 0.2859
+     - 0.2936
+     - 0.2936 (sample 30)
      - met
    * - function_mismatch
      - error_mv #1
      - at most 15 mV
-     - 0.1166
-     - 2.161
-     - 1.26
-     - 0.001383
-     - 4.928
-     - 4.928 (sample 11)
+     - 0.1197
+     - 2.01
+     - 1.52
+     - 0.2113
+     - 5.382
+     - 5.382 (sample 18)
      - met
    * - function_mismatch
      - error_mv #2
      - at most 15 mV
-     - 0.12
-     - 2.161
-     - 1.26
-     - 0.0007008
-     - 4.928
-     - 4.928 (sample 11)
+     - 0.1183
+     - 2.01
+     - 1.52
+     - 0.2103
+     - 5.384
+     - 5.384 (sample 18)
      - met
    * - function_mismatch
      - error_mv #3
      - at most 15 mV
-     - 0.1178
-     - 2.161
-     - 1.26
-     - 0.001406
-     - 4.928
-     - 4.928 (sample 11)
+     - 0.1177
+     - 2.01
+     - 1.52
+     - 0.2113
+     - 5.385
+     - 5.385 (sample 18)
      - met
    * - hold_droop_mismatch
      - hold_droop_mv
      - at most 20 mV
-     - 4.349
-     - 4.346
-     - 0.00659
-     - 4.335
-     - 4.36
-     - 4.36 (sample 3)
+     - 4.575
+     - 4.574
+     - 0.0053
+     - 4.564
+     - 4.588
+     - 4.588 (sample 2)
      - met
    * - warm_dip_mismatch
      - warm_dip_mv
      - at most 200 mV
-     - 119.9
-     - 116.3
-     - 11.4
-     - 92.05
-     - 140.5
-     - 140.5 (sample 15)
+     - 44.9
+     - 44.65
+     - 1.14
+     - 43.5
+     - 48.73
+     - 48.73 (sample 12)
      - met
    * - overshoot_mismatch
      - overshoot_mv #1
      - none
-     - 7.609e-05
-     - 0.0003591
-     - 0.000517
-     - 1.87e-05
-     - 0.001858
-     - 0.001858 (sample 13)
+     - 0.0008964
+     - 0.000226
+     - 0.00036
+     - 7.178e-06
+     - 0.001346
+     - 0.001346 (sample 5)
      - printed only
    * - overshoot_mismatch
      - overshoot_mv #2
      - none
-     - 255.3
-     - 256.5
-     - 8.69
-     - 241
-     - 274.4
-     - 274.4 (sample 24)
+     - 258
+     - 260.9
+     - 11.6
+     - 226.6
+     - 280.4
+     - 280.4 (sample 5)
      - printed only
    * - warm_peak_mismatch
      - warm_peak_mv
      - none
-     - 145.5
-     - 143.3
-     - 11.3
-     - 120.3
-     - 168
-     - 168 (sample 15)
+     - 78.54
+     - 79.89
+     - 6.07
+     - 69.23
+     - 94.12
+     - 94.12 (sample 17)
      - printed only
    * - phase_margin_mismatch
      - pm_deg
      - at least 55 deg
-     - 79.55
-     - 79.53
-     - 0.703
-     - 78.02
-     - 81.25
-     - 78.02 (sample 10)
+     - 79.02
+     - 78.82
+     - 0.756
+     - 77.79
+     - 81
+     - 77.79 (sample 5)
      - met
 
 ff_hot
 ~~~~~~
 
-``signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner ff_hot -j 3 --out
-build/sim/mismatch_ff_hot`` (schematic netlists, 30 samples):
+``signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner ff_hot -j 3 --out build/sim/mismatch_ff_hot``
+(hulra_core extracted; hulra_div, hulra_pd schematic, 30 samples):
 
 .. list-table::
    :header-rows: 1
@@ -697,135 +798,143 @@ build/sim/mismatch_ff_hot`` (schematic netlists, 30 samples):
    * - wakeup_mismatch
      - t_wake_us #1
      - at most 1.5 us
-     - 0.1671
-     - 0.1676
-     - 0.00249
-     - 0.1637
-     - 0.1728
-     - 0.1728 (sample 13)
+     - 0.2081
+     - 0.2096
+     - 0.00581
+     - 0.199
+     - 0.2188
+     - 0.2188 (sample 24)
      - met
    * - wakeup_mismatch
      - t_wake_us #2
      - at most 1.5 us
-     - 0.2088
-     - 0.211
-     - 0.0066
-     - 0.1975
-     - 0.2272
-     - 0.2272 (sample 24)
+     - 0.254
+     - 0.2576
+     - 0.0084
+     - 0.237
+     - 0.2719
+     - 0.2719 (sample 13)
      - met
    * - wakeup_warm_mismatch
      - t_wake_warm_us
      - at most 1.5 us
-     - 0.2112
-     - 0.2123
-     - 0.00361
-     - 0.2038
-     - 0.22
-     - 0.22 (sample 10)
+     - 0.2159
+     - 0.216
+     - 0.0119
+     - 0.1746
+     - 0.226
+     - 0.226 (sample 13)
      - met
    * - function_mismatch
      - error_mv #1
      - at most 15 mV
-     - 0.04857
-     - 2.119
-     - 1.25
-     - 0.01675
-     - 4.636
-     - 4.636 (sample 11)
+     - 0.04907
+     - 1.892
+     - 1.48
+     - 0.04128
+     - 5.277
+     - 5.277 (sample 18)
      - met
    * - function_mismatch
      - error_mv #2
      - at most 15 mV
-     - 0.05191
-     - 2.119
-     - 1.25
-     - 0.01623
-     - 4.636
-     - 4.636 (sample 11)
+     - 0.04873
+     - 1.892
+     - 1.48
+     - 0.0419
+     - 5.277
+     - 5.277 (sample 18)
      - met
    * - function_mismatch
      - error_mv #3
      - at most 15 mV
-     - 0.05203
-     - 2.119
-     - 1.25
-     - 0.01659
-     - 4.631
-     - 4.631 (sample 11)
+     - 0.04838
+     - 1.892
+     - 1.48
+     - 0.04192
+     - 5.276
+     - 5.276 (sample 18)
      - met
    * - hold_droop_mismatch
      - hold_droop_mv
      - at most 20 mV
-     - 5.468
-     - 5.47
-     - 0.00605
-     - 5.458
-     - 5.486
-     - 5.486 (sample 9)
+     - 5.77
+     - 5.77
+     - 0.0052
+     - 5.761
+     - 5.781
+     - 5.781 (sample 17)
      - met
    * - warm_dip_mismatch
      - warm_dip_mv
      - at most 200 mV
-     - 169.2
-     - 167.7
-     - 5.47
-     - 156.5
-     - 179.3
-     - 179.3 (sample 15)
+     - 101.1
+     - 99.66
+     - 6.61
+     - 87.57
+     - 114.1
+     - 114.1 (sample 17)
      - met
    * - overshoot_mismatch
      - overshoot_mv #1
      - none
-     - 1.178
-     - 1.179
-     - 0.231
-     - 0.6698
-     - 1.547
-     - 1.547 (sample 18)
+     - 0.1168
+     - 0.1154
+     - 0.0471
+     - 0.05815
+     - 0.2423
+     - 0.2423 (sample 17)
      - printed only
    * - overshoot_mismatch
      - overshoot_mv #2
      - none
-     - 122.6
-     - 125.5
-     - 11
-     - 104.6
-     - 151.1
-     - 151.1 (sample 24)
+     - 201.6
+     - 205.1
+     - 11.7
+     - 179.9
+     - 221.6
+     - 221.6 (sample 13)
      - printed only
    * - warm_peak_mismatch
      - warm_peak_mv
      - none
-     - 206.5
-     - 204.9
-     - 5.63
-     - 194.5
-     - 216.1
-     - 216.1 (sample 15)
+     - 136.4
+     - 135.3
+     - 6.73
+     - 123
+     - 148
+     - 148 (sample 17)
      - printed only
    * - phase_margin_mismatch
      - pm_deg
      - at least 55 deg
-     - 63.34
-     - 63.46
-     - 0.397
-     - 62.75
-     - 64.25
-     - 62.75 (sample 9)
+     - 63.02
+     - 63.13
+     - 0.377
+     - 62.53
+     - 64.07
+     - 62.53 (sample 12)
      - met
 
 Every sample meets every row that has a limit, at all three corners. These are the closest cases:
 
-* warm_dip_mv reaches 179.3 mV at ff_hot in sample 15, 10 % under its 200 mV limit. Sample 15 also has the largest
-  warm dip at tt and ss_cold, so the margin is set by that draw as much as by the corner.
-* error_mv reaches 4.93 mV at ss_cold in sample 11, against 15 mV. It is the output offset of that draw, and sample
-  11 is the worst at every corner.
-* overshoot_mv #2, the start from 0 V with the Miller charge held, reaches 274 mV at ss_cold in sample 24. No row
-  limits it.
+* t_wake_us #2, the start from 0 V with the Miller charge held, reaches 0.509 us at ss_cold in sample 13, against
+  1.5 us. Sample 13 is also the slowest second start at tt and ff_hot.
+* error_mv reaches 5.38 mV at ss_cold in sample 18, against 15 mV. It is the output offset of that draw, and sample
+  18 is the worst at every corner.
+* warm_dip_mv reaches 114 mV at ff_hot in sample 17, against 200 mV.
+* overshoot_mv #2 reaches 280 mV at ss_cold in sample 5. No row limits it.
 
 hold_droop_mv hardly moves with mismatch (sigma under 0.01 mV at every corner), so its spread comes from the
 corners alone.
 
-The tables of the two result sections were generated by ``python3 -m crossings.report`` from the ten runs of ``make
-crossings`` and the three runs of ``make mismatch`` named in them, all of 2026-12-25.
+The tables of the two result sections were generated by ``python3 -m crossings.report`` from the fifteen runs of
+``make crossings`` and the three runs of ``make mismatch`` named in them, all of 2026-12-25.
+
+Earlier runs
+------------
+
+The crossings and mismatch runs were first made on the schematic netlists, with one start-up detector unit and
+before the startup bench was crossed. They met every row as well. The mismatch run of the startup bench on that
+circuit then found the latch held untripped in a forced operating point at ss_cold, which the design notes
+describe, and the detector was doubled before the runs above were made.
