@@ -151,6 +151,13 @@ Alternating supply currents
    point to the next, the trapezoidal rule ringing on the supply's capacitive load. The average was right, but the
    start time could not be read. The startup bench integrates with gear.
 
+Planted fault that missed the drawn core
+   The planted fault bypass_nulling_resistor patched only spice/hulra_ota.spice. Once hulra_core had its layout
+   in signoff/hulra.toml, every bench simulated the extracted core, the patch changed nothing that was simulated,
+   and the clean-clone CI run reported that no item of phase_margin went from pass to fail. The patch now makes the
+   same slip in the schematic and in the layout (Cc's top plate on cc_in, and a met1 strap across Rz), so LVS still
+   matches, and it is rebuilt with ``make layout``. The phase margin at ff_hot then falls to 50.3 degrees.
+
 Observations
 ------------
 
