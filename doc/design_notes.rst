@@ -3,8 +3,9 @@ Design notes
 
 Each entry is a failure met while the circuit was designed, with its cause and the fix that is now in the netlist,
 layout or bench. A figure that names a bench comes from ``signoff run signoff/hulra.toml`` of 2026-12-25 on the
-schematic netlists, or from the ``signoff sim`` run named beside it. The other figures come from ngspice runs of the
-block alone in scratch testbenches, which were not kept.
+schematic netlists, or from the ``signoff sim`` run named beside it, which says whether it simulated the schematic
+or the extracted core. All runs are of 2026-12-25. The other figures come from ngspice runs of the block alone in
+scratch testbenches on the schematic netlists, which were not kept.
 
 OTA and divider
 ---------------
@@ -64,11 +65,12 @@ Bias dead after a supply dip
    whenever the detector unit stops conducting. It draws about 1.4 uA at tt and 1.15 uA at ss_cold while the bias
    runs, and nothing while EN is low, because hold then holds the node at VSS. OUT returned to 0.8999 V at every
    corner in the same testbench, and the startup bench now keeps the dip as its third start (iref_ratio 1.000 at
-   tt, ss_cold and ff_hot in ``signoff sim signoff/hulra.toml startup``).
+   tt, ss_cold and ff_hot in ``signoff sim signoff/hulra.toml startup`` on the schematic netlists, with one
+   detector unit).
 
 Latch held untripped under mismatch
    With one detector unit, 2 of 30 mismatch samples of the startup bench at ss_cold read iref_ratio 0.754 and
-   0.758 (``signoff sim signoff/hulra.toml startup --corner ss_cold --samples 30``). Every start of those samples
+   0.758 (``signoff sim signoff/hulra.toml startup --corner ss_cold --samples 30`` on the schematic netlists). Every start of those samples
    ended in the working state, but the forced operating point had found a second state with ready at 0.72 V, the
    latch untripped and the injection half on, drawing 114 uA against 86 uA. There the detector's 3.8 uA was
    matched by the keeper (2.7 uA) and the re-arm pull-down (1.1 uA). At ss, 1.62 V and -40 C the keeper's full-VDD
@@ -85,8 +87,8 @@ Re-arm device length
 
 Second start window
    The second start of the startup bench first ended where the supply had fallen to 90% of its level. At ss_cold,
-   where the level is 1.62 V, the averaging window then held 60 ns of falling supply, and iref_ratio read 0.985.
-   The start now ends where the supply leaves its level, and reads 1.000.
+   where the level is 1.62 V, the averaging window then held 60 ns of falling supply, and iref_ratio read 0.985 on
+   the schematic netlists. The start now ends where the supply leaves its level, and reads 1.000.
 
 Power-down sequencer
 --------------------
@@ -110,7 +112,8 @@ Layout of the core
 ------------------
 
 The failures below were met while layout/hulra_core.py was brought to a clean ``signoff run signoff/hulra_core.toml
---only drc,lvs``. The drawn core measures 88.38 by 142.68 um (12610 um2) and carries 721.5 fF of extracted wiring.
+--only drc,lvs``. The drawn core measures 88.38 by 142.68 um (12610 um2) and carries 723 fF of extracted wiring
+(figure hulra_core.wiring_fF of ``signoff run signoff/hulra_core.toml`` in a clean clone).
 
 Resistor implant spacing
    Each res_high_po strip had its own rpm, and at a 2.41 um strip pitch the rpm shapes were 0.6 um apart (rpm.2
@@ -156,7 +159,8 @@ Planted fault that missed the drawn core
    in signoff/hulra.toml, every bench simulated the extracted core, the patch changed nothing that was simulated,
    and the clean-clone CI run reported that no item of phase_margin went from pass to fail. The patch now makes the
    same slip in the schematic and in the layout (Cc's top plate on cc_in, and a met1 strap across Rz), so LVS still
-   matches, and it is rebuilt with ``make layout``. The phase margin at ff_hot then falls to 50.3 degrees.
+   matches, and it is rebuilt with ``make layout``. The phase margin at ff_hot then falls to 50.3 degrees on the
+   extracted core (``signoff sim signoff/hulra.toml loop --corner ff_hot`` in a patched copy).
 
 Observations
 ------------
@@ -170,17 +174,18 @@ then by about 5 mV over the rest of the 5 us off interval. The fast part is char
 divider floats: the feed-forward capacitor across R1 and the divider's own nodes move toward OUT. The warm start
 therefore begins near 0.87 V, and warm_dip_mv is taken from that level. This is not fixed yet.
 
-The warm start (burst 3) is only a little faster than a start from 0 V. In ``signoff sim signoff/hulra.toml burst``
-it settles to 2 mV in 0.20 us at tt, 0.28 us at ss_cold and 0.21 us at ff_hot (t_wake_warm_us), against 0.26,
-0.41 and 0.21 us for the slower cold start, and OUT moves by up to 156, 146 and 207 mV from its final value
+The warm start (burst 3) is only a little faster than a start from 0 V. On the extracted core (``signoff sim
+signoff/hulra.toml burst openloop loop accuracy supply powerdown startup -j 4 --out build/sim/extracted``) it
+settles to 2 mV in 0.23 us at tt, 0.29 us at ss_cold and 0.22 us at ff_hot (t_wake_warm_us), against 0.31, 0.45
+and 0.25 us for the slower cold start, and OUT moves by up to 97, 79 and 136 mV from its final value
 (warm_peak_mv). The Hulra architecture (section Warm start) names two charge-sharing steps as the main causes:
 FB and the divider's nodes float up toward OUT through R1 and the feed-forward capacitor when EN falls, and FB
 steps back to 2/3 of OUT through the same capacitor when EN rises, which kicks INN while the bias is still
 starting. These were not separated by simulation here. Improving the warm start is later work, and
 wakeup_warm holds it to the wake-up limit meanwhile.
 
-Burst 2 starts from a 0 V rail with the Miller charge held and overshoots by 189 mV at tt, 255 mV at ss_cold and
-123 mV at ff_hot (overshoot_mv), while burst 1, with no charge held, overshoots by under 2 mV. The held charge therefore makes a
+Burst 2 starts from a 0 V rail with the Miller charge held and overshoots by 235 mV at tt, 258 mV at ss_cold and
+202 mV at ff_hot (overshoot_mv, same run), while burst 1, with no charge held, overshoots by under 1 mV. The held charge therefore makes a
 start from 0 V worse. Its mechanism was not studied by simulation here. No change is made, the figure stays
 printed, and the datasheet will state it.
 

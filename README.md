@@ -37,7 +37,9 @@ The core (hulra_ota with hulra_bias) is drawn, and every row is simulated twice 
 specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
 1.98 V, 85 C, low resistors and capacitors). The schematic columns come from `signoff sim signoff/hulra.toml burst
 openloop loop accuracy supply powerdown startup -j 4 --schematic --out build/sim/schematic`, with kit devices,
-junction areas and estimated wire loads. The extracted columns come from the same command without `--schematic`
+junction areas and the estimated loads of the routes between blocks. vo1 and OUT carry no estimated load there,
+since the drawn core now holds most of their wiring, so the schematic columns read those two nets light. The
+extracted columns come from the same command without `--schematic`
 (`--out build/sim/extracted`), which simulates the core as Magic extracted it from the layout, with its wiring
 capacitance, and hulra_div and hulra_pd as schematics. Both were run on 2026-12-25 with signoff 1.6c, and the
 table was generated from their values by `python3 -m measure.table signoff/hulra.toml
