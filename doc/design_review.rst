@@ -81,7 +81,7 @@ Second round
 ------------
 
 The first circuit was then read as netlists and waveforms at the three corners, and two scratch testbenches tried a
-supply dip and short EN pulses on it (R3-1 to R3-3). Every figure of those three cases is from the schematic
+supply dip and short EN pulses on it (R3-1 to R3-3). Every figure of those cases and of this paragraph is from the schematic
 netlists. The plan for the layout was read by hand, with nothing
 simulated (R3-4 and R3-5). EN pulses of 2, 10 and 50 ns low and 20, 100 and 300 ns high recovered to within 0.2 mV
 at every corner, and ff at 1.62 V and 85 C gave 63.4 dB of gain, 64.1 degrees of phase margin and a wake-up of
