@@ -4,21 +4,28 @@ PYTHON ?= python3
 CONFIG := signoff/hulra.toml
 CORNER ?= tt
 
-.PHONY: setup burst bench test signoff lock clean crossings mismatch layout layout-png
+.PHONY: setup model burst bench test signoff lock clean crossings mismatch layout layout-png datasheet
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-burst:
-	signoff sim $(CONFIG) burst --corner $(CORNER)
+model: build/model/hulra.osdi
 
-bench:
+build/model/hulra.osdi: model/hulra.va
+	mkdir -p build/model
+	openvaf model/hulra.va -o $@
+
+burst: model
+	signoff sim $(CONFIG) burst --corner $(CORNER) --out build/sim/burst_$(CORNER)
+	$(PYTHON) -m doc.plots burst build/sim/burst_$(CORNER) $(CORNER) build/burst_$(CORNER).png
+
+bench: model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: model
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # Every crossing runs even when one misses a row, so each failure is recorded.
@@ -49,6 +56,14 @@ layout:
 
 layout-png: layout
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/gds/hulra_core.gds doc/img/hulra_core_layout.png
+
+# Draw the datasheet plots in doc/img from runs of the extracted core
+datasheet: layout-png
+	signoff sim $(CONFIG) burst --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/burst
+	signoff sim $(CONFIG) loop --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/loop
+	signoff sim $(CONFIG) openloop --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/openloop
+	signoff sim $(CONFIG) accuracy --corner tt,ss_cold,ff_hot --samples 30 -j 3 --out build/datasheet/accuracy
+	$(PYTHON) -m doc.plots datasheet build/datasheet doc/img
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
