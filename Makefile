@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/hulra.toml
 CORNER ?= tt
 
-.PHONY: setup model burst bench test signoff lock clean crossings mismatch layout layout-png datasheet
+.PHONY: setup model records burst bench test signoff lock clean crossings mismatch layout layout-png datasheet
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -29,7 +29,7 @@ signoff: model
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # Every crossing runs even when one misses a row, so each failure is recorded.
-crossings:
+crossings: model
 	-signoff sim crossings/hulra_crossings.toml loop --corner ss_cold --samples 0 -j 1 --out build/sim/cross_loop_ss_cold
 	-signoff sim crossings/hulra_crossings.toml loop --corner ss_cold --at vdd=1.98 --samples 0 -j 1 --out build/sim/cross_loop_ss_cold_1v98
 	-signoff sim crossings/hulra_crossings.toml loop --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/sim/cross_loop_ff_hot_1v62
@@ -46,10 +46,14 @@ crossings:
 	-signoff sim crossings/hulra_crossings.toml startup --corner ss_low_rc --samples 0 -j 1 --out build/sim/cross_startup_ss_low_rc
 	-signoff sim crossings/hulra_crossings.toml startup --corner ff_high_rc --samples 0 -j 1 --out build/sim/cross_startup_ff_high_rc
 
-mismatch:
+mismatch: model
 	-signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner tt -j 3 --out build/sim/mismatch_tt
 	-signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner ss_cold -j 3 --out build/sim/mismatch_ss_cold
 	-signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner ff_hot -j 3 --out build/sim/mismatch_ff_hot
+
+# Long records on the macromodel, too long for CI; a missed row is recorded, not fatal.
+records: model
+	-signoff sim records/hulra_records.toml long_bursts supply_ramp --corner tt,ss_cold,ff_hot -j 3 --out build/sim/records
 
 layout:
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/hulra_core.py build/gds/hulra_core.gds
@@ -58,7 +62,7 @@ layout-png: layout
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/gds/hulra_core.gds doc/img/hulra_core_layout.png
 
 # Draw the datasheet plots in doc/img from runs of the extracted core
-datasheet: layout-png
+datasheet: model layout-png
 	signoff sim $(CONFIG) burst --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/burst
 	signoff sim $(CONFIG) loop --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/loop
 	signoff sim $(CONFIG) openloop --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/openloop

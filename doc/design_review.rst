@@ -82,8 +82,8 @@ Second round
 
 The first circuit was then read as netlists and waveforms at the three corners, and two scratch testbenches tried a
 supply dip and short EN pulses on it (R3-1 to R3-3). Every figure of those cases and of this paragraph is from the schematic
-netlists. The plan for the layout was read by hand, with nothing
-simulated (R3-4 and R3-5). EN pulses of 2, 10 and 50 ns low and 20, 100 and 300 ns high recovered to within 0.2 mV
+netlists. The plans for the layout and the macromodel were read by
+hand, with nothing simulated (R3-4 to R3-8). EN pulses of 2, 10 and 50 ns low and 20, 100 and 300 ns high recovered to within 0.2 mV
 at every corner, and ff at 1.62 V and 85 C gave 63.4 dB of gain, 64.1 degrees of phase margin and a wake-up of
 0.28 us, so neither needed a change.
 
@@ -137,3 +137,28 @@ at every corner, and ff at 1.62 V and 85 C gave 63.4 dB of gain, 64.1 degrees of
        saturation margins from bench replicas of a pair half and a tail unit held at the core's node voltages. No
        bench names a block below hulra_core or probes a device inside it.
      - bias_startup and output_error judged on the extracted core
+   * - R3-6
+     - serious
+     - With GBW read as the unity-gain frequency, the model holds the second pole twice. Its margin comes out near
+       72 degrees against 70 on the transistors, and with a 1 % band settle_error_pct lands near -25 %, because a
+       two-pole loop overshoots exactly 1 % near 71 degrees.
+     - GBW is the peak of \|A\| f, checked to sit on a -20 dB/decade slope. The second pole is fitted so that the
+       model's gain-1.5 loop matches the Tian crossover and phase margin together. The settling band is 5 mV
+       (5 % of the 0.1 V step), above the overshoot of either side, and the bench prints both overshoots.
+     - model_settling at tt, printed at every corner
+   * - R3-7
+     - moderate
+     - With the divider as two resistors and OUT released, the model's rail drains through 90 kOhm while off, so
+       every burst after a few microseconds off is a cold start. Fixed clamps let the model drive 0.9 V from a
+       1.0 V supply.
+     - The model has a div_low port that opens with its enable state, and its output stage fades at swing limits
+       taken from V(VDD). The model decks use the kit's divider block.
+     - model_wake (cold, charge-held and warm starts against the burst bench at tt); the long records
+   * - R3-8
+     - moderate
+     - A planted slip that changes the circuit moves the model's parameters and the transistors together, so
+       model_settling can't catch it.
+     - The model's own rising slew from 0 V (model_wake_slew) is judged against the 3.6 V/us of the wake-up budget.
+       The planted fault half_load_units ties ten of the twenty m7 units off, in the schematic and the layout.
+       settle_error_pct stays within 20 % under it, as the finding predicts.
+     - model_wake_slew; the planted fault half_load_units

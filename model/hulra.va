@@ -32,6 +32,7 @@ module hulra_model(VDD, VSS, EN, INP, INN, OUT, DIV_LOW);
     parameter real div_switch_resistance = 100 from (0:inf);
     parameter real quiescent_current = 130e-6 from [0:inf);
     parameter real leakage = 1e-12 from [0:inf);
+    parameter real off_conductance = 1e-9 from [0:inf);
 
     // internal scale
     // The vo1 level and output resistance are fixed near the design's, so the fitted figures set gm1, gm6 and R1.
@@ -109,7 +110,7 @@ module hulra_model(VDD, VSS, EN, INP, INN, OUT, DIV_LOW);
         source = state * (1 - holding) * rise_current * 0.5 * (1 + tanh((out_high - V(OUT, VSS)) / swing_width));
         sink = (1 - holding) * sink * 0.5 * (1 + tanh((V(OUT, VSS) - out_low) / swing_width)) + state * V(OUT, VSS) / r_out;
         I(VDD, OUT) <+ source;
-        I(OUT, VSS) <+ sink + leakage * V(OUT, VSS);
+        I(OUT, VSS) <+ sink + (holding * off_conductance + leakage) * V(OUT, VSS);
 
         // input pair gates
         I(INP, VSS) <+ input_capacitance * ddt(V(INP, VSS));

@@ -4,7 +4,7 @@
 .model hulra_macro hulra_model dc_gain={dc_gain} gbw={gbw} second_pole={second_pole} stage1_slew={stage1_slew}
 + rise_current={rise_current} fall_current={fall_current} out_low={out_low} out_headroom={out_headroom}
 + start_time={start_time} quiescent_current={quiescent_current} divider_resistance={divider_resistance}
-+ miller_capacitance={miller_capacitance}
++ miller_capacitance={miller_capacitance} off_conductance={off_conductance} supply_minimum={supply_minimum}
 
 .subckt hulra_amp VDD VSS EN VREF OUT FB INN
 nbuffer VDD VSS EN VREF INN OUT div_low hulra_macro

@@ -24,6 +24,7 @@ FALL = (11e-6, 13e-6)
 RISE = (13e-6, 15e-6)
 HIGH = (15e-6, 17e-6)
 LOW = (17e-6, 19e-6)
+FLOATING = (22e-6, 26e-6)
 SMALL_STEP_SIZE = 0.1
 FINAL_WINDOW = 0.2e-6
 
@@ -33,6 +34,7 @@ SETTLE_BAND = 5e-3
 
 # Cc of the model; the output stage also drives it while OUT slews
 MILLER_CAPACITANCE = 2e-12
+RAIL_CAPACITANCE = 10e-12
 
 # Slew currents are read between these shares of a large step, away from its corners.
 SLEW_SHARES = (0.3, 0.7)
@@ -56,7 +58,8 @@ def environment():
 def compose(deck, name, levels, params=None):
     """Write a runnable copy of a bench deck with the corner's header, the cells and the levels above them.
 
-    The deck's own supply level is dropped, since the header sets the corner's.
+    The deck's own supply level is dropped, since the header sets the corner's, and so is a .param line whose
+    names are all given in params.
 
     The copy writes its raw file under its own name, so runs of one deck on both sides keep apart.
     """
@@ -65,6 +68,8 @@ def compose(deck, name, levels, params=None):
     body = []
     for line in lines[1:]:
         if line.strip() == ".include hulra_blocks.spice" or line.startswith(".param vdd="):
+            continue
+        if line.startswith(".param ") and params and all(word.split("=")[0] in params for word in line.split()[1:]):
             continue
         if line.strip() == ".include rail.spice":
             line = f".include {ROOT / 'benches' / 'rail.spice'}"
@@ -204,6 +209,10 @@ def large_signal(chosen):
     found["out_headroom"] = vdd - mean_between(time, out, HIGH[1] - FINAL_WINDOW, HIGH[1])
     found["out_low"] = mean_between(time, out, LOW[1] - FINAL_WINDOW, LOW[1])
 
+    # leakage that drains the floating rail while off, after the divider nodes have settled
+    start, stop = (np.interp(moment, time, out) for moment in FLOATING)
+    found["off_conductance"] = max(start - stop, 0.0) / (FLOATING[1] - FLOATING[0]) * RAIL_CAPACITANCE / (0.5 * (start + stop))
+
     # start-up time, EN rising until the supply current over the next 20 ns averages 90 % of its settled value
     # The average rides over the ringing of the supply current, which crosses any one level many times.
     current = -supply
@@ -227,10 +236,13 @@ def large_signal(chosen):
 
 def model_params(found, second_pole):
     names = ("dc_gain", "gbw", "stage1_slew", "rise_current", "fall_current", "out_low", "out_headroom", "start_time",
-             "quiescent_current", "divider_resistance")
+             "quiescent_current", "divider_resistance", "off_conductance")
     params = {name: found[name] for name in names}
     params["second_pole"] = second_pole
     params["miller_capacitance"] = MILLER_CAPACITANCE
+
+    # Only the records' supply ramp sets this, from a ramp of the transistors; every other deck holds VDD.
+    params["supply_minimum"] = 1.2
     return params
 
 
@@ -276,6 +288,7 @@ def print_parameters(found, pole, fitted):
     report("start_time_ns", found["start_time"] * 1e9)
     report("quiescent_ua", found["quiescent_current"] * 1e6)
     report("divider_kohm", found["divider_resistance"] / 1e3)
+    report("off_leakage_na", found["off_conductance"] * 0.9 * 1e9)
 
 
 def parameters():
@@ -317,7 +330,7 @@ def burst_main():
         report("t_wake_us", measured)
         report("model_t_wake_us", model)
         report("wake_error_pct", 100 * (model / measured - 1))
-    for name in ("warm_dip_mv", "overshoot_mv"):
+    for name in ("warm_dip_mv", "hold_droop_mv", "overshoot_mv"):
         for measured, model in zip(transistors[name], modelled[name]):
             report(name, measured)
             report(f"model_{name}", model)

@@ -56,7 +56,7 @@ each corner, and bias_startup_mismatch holds every start of 30 samples at ss_col
 | psrr_10k | at least 40 dB | 103.3 | 102.7 | 83.55 | 83.43 | 88.25 | 88.26 | ss_cold |
 | supply_active | at most 200 uA | 141.6 | 141.6 | not run | not run | not run | not run | tt |
 | supply_off | at most 500 nA | not run | not run | not run | not run | 18.07 | 18.02 | ff_hot |
-| model_settling | at least -20, at most 20 % | not run | not run | not run | not run | not run | not run |  |
+| model_settling | at least -20, at most 20 % | | -16.65 (model) | | -16.26 (model, printed) | | -8.426 (model, printed) | tt |
 | psrr_1meg (stretch) | at least 25 dB | 62.98 | 54.47 | 57.6 | 51.3 | 64.33 | 56.4 | ss_cold |
 | wakeup_fast (stretch) | at most 0.8 us | 0.3048 | 0.3141 | 0.4586 | 0.4516 | 0.25 | 0.254 | ss_cold |
 | function_tt | at most 15 mV | 0.1236 | 0.1219 | not run | not run | not run | not run | tt |
@@ -69,8 +69,18 @@ each corner, and bias_startup_mismatch holds every start of 30 samples at ss_col
 | warm_dip | at most 200 mV | 66.6 | 68.88 | 40.54 | 44.9 | 95.63 | 101.1 | ff_hot |
 | bias_startup_mismatch | at least 0.98, at most 1.02 | not run | not run | 1 | 1 | 0.9993 | 0.9992 | ff_hot |
 
-The rows from gain_crosscheck down are the project's own. model_settling has no figure yet because the macromodel
-is not built. signoff/pending lists every open item.
+The rows from gain_crosscheck down are the project's own. model_settling compares the macromodel with the
+extracted core, and its row holds at tt only; its figures, and those of the model's own rows below, come from
+`signoff sim signoff/hulra.toml model model_burst --corner tt,ss_cold,ff_hot -j 4 --out build/sim/model_all` of
+2026-12-25. signoff/pending lists every open item.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model_wake (model against the burst bench: cold, cold with the charge held, warm) | at least -20, at most 20 % at tt | -9.13, 9.77, -6.55 | 48.9, 18.6, no warm figure (printed only) | 7.34, 7.52, -19.6 (printed only) |
+| model_wake_slew (the model's rising slew from 0 V) | at least 3.6 V/us | 9.198 | 5.491 | 13.62 |
+
+The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions, the electrical characteristics
+with the source of each figure, enable timing, the macromodel and its limits, and the layout.
 
 The drawn core measures 88.38 by 142.68 um (12610 um2). Its own row, core_phase_margin (at least 55 degrees, the
 core alone in the gain-1.5 loop with cc_in tied to vo1), gave these figures in `signoff sim signoff/hulra_core.toml
@@ -88,24 +98,27 @@ The picture is drawn by `make layout-png` from the GDS that `make layout` writes
 
 ## Use
 
-Two commands on a fresh machine of this kind (ngspice 45, the SKY130 PDK under $PDK_ROOT, and signoff on the PATH):
+Two commands on a fresh machine of this kind (ngspice 45, OpenVAF, the SKY130 PDK under $PDK_ROOT, and signoff on the PATH):
 
 | What | Command |
 |---|---|
 | set up and run the main job, the burst bench at tt | `make setup burst` |
 | draw the core (build/gds/hulra_core.gds) | `make layout` |
-| run the measurement and layout tests (after `make layout`) | `make test` |
+| compile the macromodel (build/model/hulra.osdi) | `make model` |
+| run the measurement, model and layout tests (after `make layout`) | `make test` |
 
 `make bench BENCH=loop CORNER=ss_cold` runs any other bench at one corner, and `make signoff` runs the whole
 sign-off of both configurations. `make layout-png` redraws the layout picture in doc/img/ from the GDS.
 `make crossings` and `make mismatch` run the corner crossings and the mismatch runs recorded in doc/crossings.rst,
-outside CI.
+outside CI. `make records` runs the long records on the macromodel (doc/records.rst), and `make datasheet` runs
+the simulations behind the datasheet's plots and redraws them with doc/plots.py. `make burst` ends by writing a
+picture of EN and OUT to build/burst_tt.png and printing where.
 
 The sign-off command `signoff` is a required tool. It runs the benches in `benches/` at every corner and holds each
 figure to the limits of `signoff/hulra.limits.toml`, a copy of the locked limits that `signoff/hulra.toml`
 includes. `signoff/hulra_core.toml` checks the drawn core (DRC, LVS and its phase margin on the extracted netlist)
-against `signoff/hulra_core.limits.toml`, and hulra.toml simulates the extracted core in every bench. The GDS is
-never committed, so run `make layout` before either. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+against `signoff/hulra_core.limits.toml`, and hulra.toml simulates the extracted core in every bench. The GDS and the compiled model are
+never committed, so run `make layout` and `make model` before either. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
 
 Hulra has no clocked logic. EN is sequenced by transistor-level gates in hulra_pd, which the burst, startup and
@@ -119,8 +132,10 @@ memory pattern test applies, and none is run.
 | spice/ | one hand-written subcircuit a block (hulra_ota, hulra_bias, hulra_div, hulra_pd) and the levels above (hulra_core, hulra_amp, hulra) |
 | layout/ | the klayout.db script that draws hulra_core, and the script that renders it to doc/img/hulra_core_layout.png |
 | benches/ | plain ngspice decks, one a bench |
-| measure/ | the Python measurement code that reads each bench's raw file and prints its figures |
+| measure/ | the Python measurement code that reads each bench's raw file and prints its figures, and the model and record command benches |
+| model/ | the Verilog-A macromodel for OpenVAF and its SPICE wrapper with the divider |
+| records/ | the configuration of the long records on the macromodel, which CI does not run |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the sign-off configurations (hulra and hulra_core), their locked limits and the pending list |
 | crossings/ | the configuration of the crossing and mismatch runs, which CI does not run, and its report script |
-| doc/ | the design review table, the design notes, the crossing and mismatch record, and the layout picture |
+| doc/ | the datasheet, the design review table, the design notes, the crossing, mismatch and long-record records, the plot script and its pictures |
