@@ -10,6 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from measure import MeasureError
 from measure.table import limit, margin, rows
 
 CONFIGURATION = "crossings/hulra_crossings.toml"
@@ -67,7 +68,9 @@ def netlists(folder):
     for path in sorted((Path(folder) / "netlists").glob("*.spice")):
         cell, _, rest = path.name.partition(".")
         kinds["schematic" if rest == "schematic.spice" else "extracted"].append(cell)
-    return "; ".join(f"{', '.join(cells)} {kind}" for kind, cells in kinds.items() if cells) or "unknown"
+    if not any(kinds.values()):
+        raise MeasureError(f"{folder} holds no netlists from signoff sim, so its run can't be labelled")
+    return "; ".join(f"{', '.join(cells)} {kind}" for kind, cells in kinds.items() if cells)
 
 
 def list_table(header, lines, widths):

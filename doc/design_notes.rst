@@ -238,6 +238,6 @@ wakeup_warm holds it to the wake-up limit meanwhile.
 Burst 2 starts from a 0 V rail with the Miller charge held and overshoots by 235 mV at tt, 258 mV at ss_cold and
 202 mV at ff_hot (overshoot_mv, same run), while burst 1, with no charge held, overshoots by under 1 mV. The held charge therefore makes a
 start from 0 V worse. Its mechanism was not studied by simulation here. No change is made, the figure stays
-printed, and the datasheet will state it.
+printed, and the datasheet states it (section Enable timing).
 
 The device comments in the SPICE files sit on their own lines, because Netgen warns on inline comments.

@@ -117,7 +117,7 @@ at every corner, and ff at 1.62 V and 85 C gave 63.4 dB of gain, 64.1 degrees of
      - moderate
      - Burst 2 (0 V rail, Miller charge held) overshoots by 206 to 275 mV, while burst 1 (0 V rail, no charge held)
        has none and settles sooner.
-     - No change. Both starts meet wakeup, and the datasheet will state the overshoot.
+     - No change. Both starts meet wakeup, and the datasheet states the overshoot.
      - wakeup at every corner; the burst bench prints overshoot_mv
    * - R3-4
      - serious
