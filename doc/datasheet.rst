@@ -86,7 +86,8 @@ column says which netlists made it:
   signoff/hulra.toml model model_burst --corner tt,ss_cold,ff_hot -j 4 --out build/sim/model_all`` of 2026-12-25.
   Its transistor-side figures (GBW, crossover, slew) are of the extracted core in the same run.
 
-Each cell is the value with the least margin at that corner. The same rows on the schematic netlists are in the
+Each cell is the value with the least margin at that corner. Elsewhere in this datasheet, "extracted" and
+"model" name these same two runs unless another run is given. The same rows on the schematic netlists are in the
 README.
 
 .. list-table::
@@ -324,7 +325,7 @@ Against the burst testbench at tt, the model's wake-up is 9.1 % faster for the f
 the cold burst with the charge held, and 6.5 % faster for the warm burst (model_wake). At ss_cold its cold
 wake-up is 49 % and 19 % slower, and its warm burst gives no figure, because its rail sags by 60 mV while off, more than the 50 mV
 that the burst testbench accepts for a warm start. Its
-warm dip is about 10 mV at every corner against 45 to 101 mV, and it overshoots by 220 mV at tt on a start with no
+warm dip is about 10 mV at tt and ff_hot against 69 and 101 mV, and it overshoots by 220 mV at tt on a start with no
 charge held, where the transistors don't. You should trust the model for settling and wake-up timing at tt, and for
 the trend of a long record, but not for the warm dip or for timing at ss_cold. The long records made on it are in
 doc/records.rst.

@@ -166,21 +166,23 @@ Macromodel
 ----------
 
 The figures of this section come from ``signoff sim signoff/hulra.toml model model_burst --corner CORNER`` runs
-of 2026-12-25 on the extracted core, made while the model was written, and the last one of each is in the
-datasheet.
+of 2026-12-25 on the extracted core, made on each version of the model while it was written (the last of them,
+``--out build/sim/model_all``, is the datasheet's), except where a scratch deck is named. signoff labels these runs
+"schematic" because hulra_div and hulra_pd have no layout.
 
 Time step stalled on a changing time constant
    The first model scaled ``ddt`` by a time constant that switched with the direction of the enable state, so the
    bias starts slowly and stops fast. ngspice then stalled at the first breakpoint after EN rose and never
-   finished a 6 us run. The capacitance of each state node is now fixed and its conductance changes instead,
-   which gives the same rates, and the run takes 30 ms.
+   finished a 6 us run of a scratch deck (the model as a follower with ideal resistors, not kept). The capacitance
+   of each state node is now fixed and its conductance changes instead, which gives the same rates, and the same
+   deck ran in 30 ms.
 
 Ground-referenced integrator
    The first model had the textbook first-stage node tied to ground. On a start from 0 V it had to slew that node
    up from 0 V at the first stage's rate, so its wake-up slew was 5.2 V/us against 9.1 V/us on the transistors at
-   tt, where vo1 sits at VSS after power-down and the second stage is off from the first instant. A node that
-   follows the output within a fixed window did not help, since it overshot by the window on a warm start. The
-   model now has the Miller form of the same two poles: gm1 into vo1 with R1, Cc from vo1 to OUT through a
+   tt, where vo1 sits at VSS after power-down and the second stage is off from the first instant. Clamping that
+   node to within 0.2 V of OUT left the model_burst wake-ups at tt 18 % slow, 15 % fast and 23 % fast (cold,
+   cold with the charge held, warm). The model now has the Miller form of the same two poles: gm1 into vo1 with R1, Cc from vo1 to OUT through a
    switch with the nulling resistance 1/gm6, and the second pole at OUT, gm6 over the 10 pF rail. vo1 is pulled
    to VSS while off and the switch holds Cc's charge, as on the transistors. The wake-up slew is then 9.2 V/us,
    and the cold wake-up times come within 10 %.
@@ -188,14 +190,31 @@ Ground-referenced integrator
 Warm start with the wrong rail level
    Before the model carried the pair's gate capacitance (0.5 pF, two thirds of W L Cox for one 25/4 side) and the
    wire loads of hulra_amp, its rail sagged by 5 mV when EN fell, against 28 mV on the transistors, and its warm
-   wake-up was 29 % faster (0.16 us against 0.23 us at tt). With both, the sag is 38 mV and the warm wake-up is
-   6.5 % faster. The model's warm dip stays smaller (10 mV against 69 mV at tt), because its bias comes up in
+   wake-up was 29 % faster (0.16 us against 0.23 us at tt). With both, and with the off leakage taken from the
+   transistors, the model's rail falls by 38 mV in the first 0.5 us after EN falls against 23 mV on the
+   transistors, and its warm wake-up is 6.5 % faster. The model's warm dip stays smaller (10 mV against 69 mV at tt), because its bias comes up in
    one smooth lag while the transistors' OUT first falls, then rises by 95 mV and falls again within 100 ns.
    model_wake does not judge the dip, so the model is not trusted for it.
 
+Turn-off order lost the held charge
+   With one enable state for every switch, the vo1 pull-down came on while the compensation switch was still
+   closing, which drained Cc, and the output stage's source outlasted its sink by a few nanoseconds, which lifted
+   the rail by up to 46 mV before a warm start. The model now orders it as hulra_pd does: hold comes on only once
+   the compensation switch is well open, and it stops the source, the bias and vo1 together.
+
+First stage's limit softened twice
+   The first stage's slew was first read as the mean slope across the middle of a 0.45 V fall, which the pair's
+   own soft limit already lowers, and the model's tanh lowered it again, so the model's step slewed at 4.1 V/us
+   against 5.7 V/us at tt. The limit is now the steepest slope over 10 ns.
+
+Transistor waveforms overwritten
+   The bench first named each raw file after its deck, so the model's run of steps.sp overwrote the transistors'
+   before they were read. Each copy of a deck now writes a raw file named after its run.
+
 Model drove OUT to 15 kV while off
-   At ss_cold the output stage's smooth current limit left a residual of -31 nA while off, into a node held by a
-   1e-12 S leakage, so OUT floated to 15 kV before EN rose. The sink current is now scaled by the hold state and
+   At ss_cold the smooth upper limit of the output stage's sink current dipped below zero while off, by about
+   31 nA as worked out from its formula, into a node held only by a 1e-12 S leakage, so OUT floated to 15 kV
+   before EN rose. The sink current is now scaled by the hold state and
    limited with a form that can't go below zero. ``tests/test_model.py`` checks that OUT is released while off.
 
 Bench held every corner at 1.8 V
@@ -210,7 +229,7 @@ Start-up time read from a ringing supply current
 
 Second pole cannot match crossover and margin together
    With GBW fixed by the |A| f reading, the second pole is the one free parameter, and the fit leaves the model's
-   margin 1.7 to 3.6 degrees high and its crossover 4 to 5 % low. The model's 0.1 V step then settles 8 to 17 %
+   margin 1.7 to 3.5 degrees high and its crossover 4 to 5 % low. The model's 0.1 V step then settles 8 to 17 %
    sooner than the transistors' at the 5 mV band, within model_settling.
 
 Observations

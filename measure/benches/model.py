@@ -326,7 +326,7 @@ def burst_main():
     # each wake-up, cold then warm
     pairs = list(zip(transistors["t_wake_us"], modelled["t_wake_us"]))
     pairs += list(zip(transistors["t_wake_warm_us"], modelled["t_wake_warm_us"]))
-    for index, (measured, model) in enumerate(pairs):
+    for measured, model in pairs:
         report("t_wake_us", measured)
         report("model_t_wake_us", model)
         report("wake_error_pct", 100 * (model / measured - 1))
