@@ -25,6 +25,15 @@ xcore VDD 0 HOLD HOLD_B VREF FB OUT VO1 CC_IN hulra_core
 xdiv OUT FB DIV_LOW 0 hulra_div
 xrail OUT 0 hulra_rail
 
+* estimated wire loads
+* These are hulra_amp's routes between the blocks, so that OUT starts as it does inside hulra.
+cw_cc_in CC_IN 0 10f
+cw_fb FB 0 30f
+cw_inn FB 0 20f
+cw_div_low DIV_LOW 0 20f
+cw_hold HOLD 0 20f
+cw_hold_b HOLD_B 0 20f
+
 * forced operating point
 * The same instance is first solved at full supply with EN high and pbias set near its working level, so the
 * reference current carries this sample's own mismatch.
@@ -47,9 +56,9 @@ set forced_current = "$&forced"
 alter vcore_op dc = 0
 alter vpd_op dc = 0
 alter ven_op dc = 0
-save v(en) v(vdd) v(out) i(vcore_op) v(xcore.xbias.start)
+save v(en) v(vdd) v(out) v(vref) i(vcore_op) v(xcore.start)
 tran 1n 50u
 let iforced = $forced_current + 0 * time
-write startup.raw v(en) v(vdd) v(out) i(vcore_op) iforced v(xcore.xbias.start)
+write startup.raw v(en) v(vdd) v(out) v(vref) i(vcore_op) iforced v(xcore.start)
 .endc
 .end

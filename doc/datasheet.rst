@@ -11,6 +11,12 @@ resistor in series with the Miller capacitor, and a beta-multiplier bias with a 
 divider sets the gain of 1.5. While EN is low, a switch cuts the Miller capacitor from the first stage so that it
 keeps its operating charge, the bias and both stages are off, and the divider is opened. Hulra has no clocked logic.
 
+.. note::
+
+   The figures, plots and tables of this datasheet were made on the circuit before the start clamp, the wider
+   tail and second stage, and the 2.8 pF Miller capacitor. They have not been rerun on the present circuit. The
+   README's results table gives the present figures, and ``signoff/pending`` lists the datasheet's rerun.
+
 Block diagram
 -------------
 

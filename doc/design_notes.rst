@@ -142,9 +142,38 @@ Latch-up spacing in the bias row
    starts 0.2 um further in to clear the ring's psdm.
 
 Miller capacitor size
-   Cc is one 31.6 by 31.6 um MIM. That passes both DRC decks and LVS and the kit's model has no size limit, but it
-   is larger than the 30 um that Magic's own cap_mim_m3_1 generator allows. Note this before you reuse the cell
-   with another flow.
+   Cc was first one 31.6 by 31.6 um MIM, larger than the 30 um that Magic's own cap_mim_m3_1 generator allows. The
+   repaired Cc is two equal 26.5 by 26.5 um units, within that size.
+
+Dummies on their own islands
+   In the first core the dummies of the mirror load and the bias NMOS were separate islands, so m3 and xm1 sat at
+   the ends of their diffusions (0.29 um) while m4 and xm2 sat inside, and single devices differed by 2.9 % in the
+   kit's stress model. Magic writes no sa or sb, so no simulation saw it. Every matched group now keeps its
+   dummies on its own diffusion, and ``tests/test_layout.py`` reads sa and sb for each finger from the GDS and
+   holds each device's mean of 1/(sa + L/2) + 1/(sb + L/2) within 0.1 per um across its group. The mirror load
+   gives 0.158 and 0.203, the pair and the bias NMOS are equal, and the pbias units spread by 0.065 per um. The
+   planted ``tests/cases/dummy_island.patch`` moves one mirror dummy back to its own island, which takes m3 to
+   0.353 per um, and the test refuses it.
+
+Dummies dropped by LVS
+   A dummy with its gate on a rail and both sides on a signal net (d1) failed LVS. A dummy is now drawn with its
+   gate, source and drain on one net (vdd, vss, cs, d1, nbias, source or lift), which LVS drops.
+
+Clamp replica at a diffusion end
+   The pbias row has 35 units, so not every unit can share a drain with a neighbour. The clamp replica xrefp ends
+   its diffusion, and six dummies tied to lift beyond it bring its stress term within 0.1 per um of the tail's.
+
+Bias NMOS on three diffusions
+   xm1 and xm2 share no net, so the B B A B B row is three diffusions with equal edge distances for every finger,
+   and the gap before xm1 is widened so that its gate sits on the centroid of xm2.
+
+Out-to-ccm fringe counted twice
+   Magic extracts 122 fF from out to ccm beside the two MIM devices. Its met4-over-met3 coefficients (84.03 aF/um2
+   and 70.52 aF/um at the sides) over the two 26.11 um top plates give 114.6 plus 14.7 fF, which matches. The kit's
+   MIM model already counts the plate capacitance in its area and perimeter terms (2.00 fF/um2 and 0.19 fF/um at
+   typical, 1424.6 fF a unit), and the top plate shields met4 from met3, so the 122 fF is counted twice. It
+   overstates Cc by 4.3 %. Deleting it from the ss_cold netlist raised GBW from 6.11 to 6.29 MHz and moved
+   psrr_1meg by 0.1 dB, so it is left in the extraction, which errs toward the slower loop.
 
 Benches
 -------
@@ -232,6 +261,108 @@ Second pole cannot match crossover and margin together
    margin 1.7 to 3.5 degrees high and its crossover 4 to 5 % low. The model's 0.1 V step then settles 8 to 17 %
    sooner than the transistors' at the 5 mV band, within model_settling.
 
+Starts and load range
+---------------------
+
+The figures of this section come from ``signoff sim --schematic`` runs of 2026-12-25 at tt, ss_cold and ff_hot.
+Where an entry names no run folder, the run was of a scratch copy of the burst bench that also saves vo1, cc_in
+and cs, and its folders were not kept. Figures are given in the order tt, ss_cold, ff_hot.
+
+Slew wind-up on a start from 0 V
+   Burst 2 (0 V rail, Miller charge held) overshot by 253, 274 and 216 mV. While OUT slews, the first stage sees
+   FB far below VREF and pulls vo1 down, to -0.16 V at tt, and the Miller capacitor winds up with it. Once OUT
+   arrives, vo1 must climb back through Cc at the first stage's slew before m6 takes over, and OUT runs past in
+   the meantime. Two runs separate the causes. The repaired OTA sizes alone (8 tail units, 2.8 pF, m6 2.5 times
+   wider) with no clamp still overshoot by 266, 303 and 202 mV in burst 2, and by 89, 219 and 0 mV in burst 1.
+   The clamp alone on the old OTA sizes takes both bursts below 5 mV. The wind-up of vo1 is therefore the cause,
+   and the faster first stage does not remove it. The fix is the clamp of hulra_clamp. A pbias unit into a replica
+   of m6 (xref, at m6's length) gives vo1's working level, one VGS higher drives the gate of a 1/1 NMOS from a
+   switched supply to vo1, and vo1 can't fall more than about 0.12 V below its level. A pbias-fed timer opens the
+   clamp's supply switch for about 0.15 us after hold falls or the bias re-arms, so the clamp is open in steady
+   operation and can't leak into the load row. Bursts 1 and 2 now overshoot by 0.2, 0.2 and 0.8 mV at most
+   (``--out build/sim/starts_tt`` at tt).
+
+Clamp too weak
+   A clamp device of 0.5/2 left burst 2 at 123, 132 and 70 mV, because it could not hold vo1 against the first
+   stage's full tail current. The device is 1/1.
+
+Warm start overshoot after the repair
+   With the OTA as planned (m6 ten 9/2 fingers) and the clamp, the warm start (burst 3) rose 54, 45 and 61 mV
+   above its final value after its dip, and its wake-up slowed from 0.227, 0.289 and 0.171 us to 0.257, 0.330 and
+   0.192 us. Two charge movements drive it. FB starts at OUT, since the divider floats while off and the
+   feed-forward capacitor holds FB there, so the loop first sinks (the dip). vo1 starts at 0 V and shares charge
+   with cc_in, and the wider m6's gate capacitance lowers the level it reaches (0.50 V at tt), so m7 comes up
+   with the bias before m6 can sink and OUT rises past its value. Four changes were tried against it:
+
+   * A shallower clamp (device 4/1) gave 43, 37 and 47 mV, but a warm dip of 196 mV at ff_hot and a slower start.
+   * A compensated divider (a 22 x 22 um MIM from FB to div_low, the feed-forward MIM 36 x 36 um) gave 33, 19 and
+     44 mV, with a slow tail (0.42 us to 2 mV at tt).
+   * A 0.25 pF MIM from hold to FB, to step FB down by a third of OUT as EN rises, made it worse: 64, 54 and
+     70 mV, and burst 2 came back to 40 mV.
+   * A shorter m6 at the same density. With L = 1 um (ten 4.5/1 fingers) the warm start rose 7, 12 and 1 mV, but
+     its dip reached 222 mV at ff_hot, beyond warm_dip. With L = 1.5 um (ten 6.75/1.5 fingers, replica 3.75/1.5)
+     it rises 30.2, 28.0 and 28.6 mV, with dips of 142, 88 and 198 mV.
+
+   L = 1.5 um is kept as the best balance of the two rows. With it the warm start rose 30.2, 28.0 and 28.6 mV
+   and woke in 0.260, 0.330 and 0.194 us, still slower than before the repair. Without the clamp the same OTA
+   starts warm in 0.229, 0.279 and 0.179 us. A 0.25 pF MIM on the clamp's lift node, to delay the clamp, and a
+   deeper clamp (xrefshift 8/1 and 16/1) changed neither the warm speed nor the rise by more than 5 ns or 6 mV.
+   The cost is the clamp's hold on vo1 while the loop recovers from the warm dip, since recovering needs vo1
+   below the clamp level. The timer's MIM was therefore cut from 6 x 6 to 4 x 4 um, which shortens the window
+   from about 0.3 to about 0.15 us. The warm start then wakes in 0.227, 0.283 and 0.174 us and rises 30.8, 27.9
+   and 28.9 mV, and burst 2 overshoots by 6.5 mV at ss_cold (``--out build/sim/starts_timer``). A 3 x 3 um MIM
+   let burst 2 overshoot by 53 mV at ss_cold. Rz at 8 um woke faster (0.211 us warm at tt) but rose 32.1 mV and
+   dipped 202 mV at ff_hot, and Rz at 18 um rose 29.7 mV at tt but dipped 204 mV at ff_hot. A feed-forward MIM of
+   18 x 18 or 15 x 15 um settles FB sooner but lowers the phase margin (64.4 and 61.0 degrees at ff_hot), and
+   bursts 1 and 2 overshoot again (33 and 48 mV at ss_cold). The rise at tt and 3 ns of the warm wake-up at
+   ff_hot stay open in signoff/pending.
+
+Power-up with EN high
+   The startup bench's first start, a 10 us supply ramp with EN already high, overshoots by 244, 233 and 145 mV
+   (``--out build/sim/starts_timer``; 152 mV at tt with the longer clamp window). Below about 1.2 V of supply the
+   pair has no headroom at VREF = 0.6 V, so the first stage can't hold vo1, and m7 lifts OUT with the supply to
+   about 1.1 V before the loop takes over. This happens below the 1.62 V of the supply range, and the clamp can't
+   help, since no slew is involved. The fix would be a supply detector in hulra_pd that holds the buffer off
+   until the supply is in range. Worked by hand, a detector of two diode-connected PMOS into a skewed inverter
+   trips near 1.25 V at tt but near 1.7 V at ss_cold, above the lowest supply, so it was not simulated. The case
+   stays in dip_overshoot, which holds every start of the bench, and is listed in signoff/pending. The start after
+   a supply dip overshoots by under 0.2 mV, and EN rising after the supply by 29.5, 26.5 and 26.8 mV.
+
+Operating point lost in the openloop bench
+   With the clamp and the wider m6, gmin and source stepping found no operating point for the four copies of
+   hulra_amp, first on the schematic at tt, then with a .nodeset of pbias on the extracted core at tt and, with
+   1 TOhm from every node to ground, at ss_cold. ngspice then ran the AC analysis on a point where the auxiliary
+   amplifier sat at its limit, and the measure refused the zero that it read. The bench now sets pbias near its
+   working level, adds the 1 TOhm shunts and gives the auxiliary amplifier a gain of 1e5 rather than 1e6, and the
+   operating point is found at every corner on both netlists (scratch copies of the project, ``signoff sim
+   signoff/hulra.toml openloop`` with and without ``--schematic``, folders not kept). The gain is read as OUT over
+   the auxiliary output, so the auxiliary gain does not enter it (76.1, 77.1 and 71.9 dB on both netlists).
+
+Model settling after the repair
+   With the Miller capacitance taken from the circuit (2.84 pF at tt in a run of benches/miller.sp) and the
+   model's input capacitance still 0.5 pF to ground at each input, the model's 0.1 V step settled 22 % sooner
+   than the transistors' at tt, against model_settling's 20 %. The grounded capacitance at INN adds a pole at FB
+   with the divider that the transistors don't have. Placed between INP and INN, where the pair has it, at 0.1 pF,
+   the error is 2.4 % at tt and 13.3 % at ss_cold (``--out build/sim/model_input``).
+
+Model overshoot on a start from 0 V
+   Once the transistors stopped overshooting, the model did not: it rose 399 and 445 mV past its value in bursts
+   1 and 2 at tt, and its cold wake-ups were 51 and 53 % slow (``--out build/sim/model_input``). The model now
+   clamps its vo1 node 0.12 V below its level while a timer lags the bias state, as the transistors' clamp does.
+   Its cold wake-ups are then within 16 % at every corner, with a 0.3 us and with a 0.15 us timer
+   (``--out build/sim/model_clamp`` and ``build/sim/model_window``). Its warm start stays 21.8 % fast at tt,
+   because it dips 11 mV where the transistors dip 143 mV. A vo1 capacitance of 0.9 pF, near the gate of the
+   wider m6, made it 25.3 % fast (``--out build/sim/model_vo1``), so the model keeps 0.1 pF. model_wake is listed
+   in signoff/pending.
+
+Load range
+   With a tenth of the compensation switch (w = 2 um), the sinking end at ss_cold has -16.6 degrees of phase margin
+   on the extracted core and the rail swings 195 mV peak to peak at 100 uA (the load bench in a patched copy), as
+   the design review found for the old m6 at 150 uA. With
+   the wider m6, vo1 stays low enough across the range that the switch keeps its overdrive, and the margins at
+   the two ends are 67.2 and 80.7, 64.0 and 95.5, 65.5 and 73.6 degrees on the schematic. The planted fault
+   weak_compensation_switch keeps this case.
+
 Observations
 ------------
 
@@ -244,19 +375,9 @@ then by about 5 mV over the rest of the 5 us off interval. The fast part is char
 divider floats: the feed-forward capacitor across R1 and the divider's own nodes move toward OUT. The warm start
 therefore begins near 0.87 V, and warm_dip_mv is taken from that level. This is not fixed yet.
 
-The warm start (burst 3) is only a little faster than a start from 0 V. On the extracted core (``signoff sim
-signoff/hulra.toml burst openloop loop accuracy supply powerdown startup -j 4 --out build/sim/extracted``) it
-settles to 2 mV in 0.23 us at tt, 0.29 us at ss_cold and 0.22 us at ff_hot (t_wake_warm_us), against 0.31, 0.45
-and 0.25 us for the slower cold start, and OUT moves by up to 97, 79 and 136 mV from its final value
-(warm_peak_mv). The Hulra architecture (section Warm start) names two charge-sharing steps as the main causes:
-FB and the divider's nodes float up toward OUT through R1 and the feed-forward capacitor when EN falls, and FB
-steps back to 2/3 of OUT through the same capacitor when EN rises, which kicks INN while the bias is still
-starting. These were not separated by simulation here. Improving the warm start is later work, and
-wakeup_warm holds it to the wake-up limit meanwhile.
-
-Burst 2 starts from a 0 V rail with the Miller charge held and overshoots by 235 mV at tt, 258 mV at ss_cold and
-202 mV at ff_hot (overshoot_mv, same run), while burst 1, with no charge held, overshoots by under 1 mV. The held charge therefore makes a
-start from 0 V worse. Its mechanism was not studied by simulation here. No change is made, the figure stays
-printed, and the datasheet states it (section Enable timing).
+The warm start (burst 3) is only a little faster than a start from 0 V: 0.259, 0.330 and 0.194 us against 0.264,
+0.347 and 0.196 us on the schematic (the entry Warm start overshoot after the repair). Its causes are the two
+charge movements named there, FB held at OUT by the floating divider and vo1 sharing charge with cc_in. Improving
+it is later work, and wakeup_warm holds it to the wake-up limit meanwhile.
 
 The device comments in the SPICE files sit on their own lines, because Netgen warns on inline comments.

@@ -162,3 +162,82 @@ at every corner, and ff at 1.62 V and 85 C gave 63.4 dB of gain, 64.1 degrees of
        The planted fault half_load_units ties ten of the twenty m7 units off, in the schematic and the layout.
        settle_error_pct stays within 20 % under it, as the finding predicts.
      - model_wake_slew; the planted fault half_load_units
+
+Third round
+-----------
+
+The signed-off circuit was then run in the cases a receiver meets and no bench had tried (starts of every kind, DC
+load, charge kicks), and the drawn core was read as a layout reviewer would (R4-1 to R4-5, R4-11). A reading of
+the repair plan found two faults that the repair itself would cause (R4-12, R4-13) and three checks that would
+misjudge (R4-14). The failing-case figures are the review's own runs. The covering rows are judged at tt, ss_cold
+and ff_hot. R4-6 to R4-10 and R4-15 to R4-17 concern the macromodel and the blocks not yet drawn, and are listed in
+``signoff/pending`` until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - serious
+     - Burst 2 (0 V rail, charge held) overshoots 235, 258 and 202 mV by slew wind-up of the first stage.
+     - hulra_clamp holds vo1 within about 0.12 V of a replica of m6's gate voltage during a timed window after each
+       start. The tail doubles to 40 uA and Cc grows to 2.8 pF, so the first stage slews at over twice OUT's rate.
+       The burst and startup benches print the overshoot of every start.
+     - start_overshoot (bursts 1 to 3) and dip_overshoot (the three starts of the startup bench), at most 30 mV;
+       ``make mismatch`` with 30 samples a corner. The warm burst and the power-up with EN high miss and are in
+       ``signoff/pending``.
+   * - R4-2
+     - serious
+     - With current pushed into OUT at ss_cold, vo1 rises, the compensation switch loses its overdrive and the
+       loop oscillates.
+     - A stated load range, 30 uA sourced to 100 uA sunk. m6 is 2.5 times wider, so vo1 stays low across it, and
+       m3 and m4 grow with it.
+     - load_phase_margin (at least 55 degrees at both ends); the planted fault weak_compensation_switch fails it
+   * - R4-3
+     - serious
+     - The class-A output leaves the 2 mV band at 37 uA sourced at ss_cold, and no range is stated.
+     - The load range above. The kick bench prints the dip, the recovery and the highest rate of a 1 pF charge
+       kick at which OUT keeps 2 mV.
+     - load_shift (within 2 mV at every level of the range); kick bench, printed only
+   * - R4-4
+     - serious
+     - The dummies of the mirror load and the bias NMOS were separate islands, so their end fingers saw other
+       stress than the inner ones, and the GDS test accepted it.
+     - Every matched group keeps its dummies on its own diffusion.
+     - ``tests/test_layout.py`` compares each device's mean stress term 1/(sa + L/2) + 1/(sb + L/2) within 0.1 per
+       um across each group, and refuses the planted case ``tests/cases/dummy_island.patch``
+   * - R4-5
+     - serious
+     - pbias ran beside nbias, vss and out, and psrr_1meg fell from 63 to 54.5 dB at tt.
+     - pbias runs between vdd shields and nbias between vss shields, away from out, with the pbias bus next to vdd.
+     - psrr_1meg, extracted against schematic within 2 dB at every corner
+   * - R4-11
+     - minor
+     - The shortest EN pulse and the supply current at every corner are not published, 85 fF of fringe from out to
+       ccm may be counted twice, the pair's n-well has no p-tap ring, and joins hang on single vias.
+     - The layout gets the ring and double vias on supply and output joins, and the fringe is read against the MIM
+       model (Design notes, section Layout of the core). The datasheet items come with the macromodel's
+       repair and are in ``signoff/pending``.
+     - DRC and LVS of hulra_core; ``tests/test_layout.py``
+   * - R4-12
+     - serious
+     - A fixed vo1 clamp either leaks into the load row or clamps nothing.
+     - The clamp's supply is switched by a window that opens as hold falls or the bias re-arms and closes about
+       0.15 us later, so it is open in steady operation.
+     - start_overshoot, dip_overshoot and load_shift together, with the clamp drawn in the core
+   * - R4-13
+     - serious
+     - Doubling I5 at a fixed Cc takes the phase margin at ff_hot toward 52 degrees at the sourcing end.
+     - Cc scales with the tail (two 26.5 x 26.5 um MIM units, 2.84 pF at tt) and Rz is shortened to 12 um.
+     - phase_margin, core_phase_margin and load_phase_margin at ff_hot
+   * - R4-14
+     - serious
+     - Equal sa and sb for every finger fails a correct A B B A row on one diffusion.
+     - The GDS test compares each device's mean stress term within 0.1 per um. The divider and sequencer rows of
+       this finding come with those blocks' layouts.
+     - ``tests/test_layout.py``

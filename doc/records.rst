@@ -6,6 +6,11 @@ at each corner by the same block simulations as the model bench. ``make records`
 
   signoff sim records/hulra_records.toml long_bursts supply_ramp --corner tt,ss_cold,ff_hot -j 3 --out build/sim/records
 
+.. note::
+
+   The records below were made on the circuit and model before the start clamp and the load-range repair, and
+   have not been rerun since. ``signoff/pending`` lists their rerun.
+
 The figures below are from that run of 2026-12-25, which took about 10 minutes on 3 cores. Its rows are judged by
 signoff as in CI, and each one was met. Note that signoff labels the run "schematic" because hulra_div and
 hulra_pd have no layout, but the core is the extracted one in every transistor simulation here. The model is

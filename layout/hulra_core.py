@@ -15,6 +15,9 @@ LAYERS = {
 LABEL = (70, 5)
 PORTS = ["vdd", "vss", "hold", "hold_b", "inp", "inn", "out", "vo1", "cc_in"]
 
+# inner nets that benches probe by name
+NAMED = ["start"]
+
 # input pair halves as (gate, drain), A B over B A
 PAIR = [
     [("inn", "d1"), ("inp", "vo1")],  # xm1a, xm2a
@@ -22,8 +25,17 @@ PAIR = [
 ]
 
 # met3 buses right of the rows, left to right
-BUSES = ["cs", "d1", "vo1", "inn", "inp", "out", "pbias", "nbias", "source", "start",
-         "hold", "hold_b", "ready", "ready_b", "vdd", "vss", "cc_in"]
+# pbias sits between two vdd buses and nbias between two vss buses, both far from out.
+BUSES = ["vdd", "pbias", "vdd", "vss", "nbias", "vss", "supply", "vss", "source", "start", "ready", "ready_b", "hold",
+         "hold_b", "lift", "ref", "timer", "open", "closed", "cs", "d1", "vo1", "inn", "inp", "cc_in", "out"]
+
+# supply and output tracks are wide enough for two vias at every join
+WIDE = {"vdd", "vss", "out"}
+
+# bias lines and the rail that must run on both sides of them
+# The clamp's supply floats at vo1 through the clamp device while the window is shut, so
+# ripple coupled onto it reaches vo1; it is shielded like the bias lines.
+SHIELDS = {"pbias": "vdd", "nbias": "vss", "supply": "vss"}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -60,17 +72,30 @@ def stub(x, y0, y1):
     rect("met1", x - 0.13, y0, x + 0.13, y1)
 
 
-def via_stack(x, y, low, high):
+# Place one via on a track, or two stacked across a wide track
+def vias(layer, x, y, net):
+    size, offset = (0.15, 0.16) if layer == "via1" else (0.2, 0.2)
+    for dy in ((-offset, offset) if net in WIDE else (0,)):
+        square(layer, x, y + dy, size)
+
+
+def via_stack(x, y, low, high, double=False):
     for level in range(low, high + 1):
-        square(f"met{level}", x, y, 0.6)
+        if double:
+            rect(f"met{level}", x - 0.3, y - 0.5, x + 0.3, y + 0.5)
+        else:
+            square(f"met{level}", x, y, 0.6)
         if level < high:
-            square(f"via{level}", x, y, 0.15 if level == 1 else 0.2)
+            size = 0.15 if level == 1 else 0.2
+            for dy in ((-0.2, 0.2) if double else (0,)):
+                square(f"via{level}", x, y + dy, size)
 
 
 # Draw MOS fingers on one diffusion
 # A terminal is (net, x, y where its met1 starts, direction of its channel). A column
-# given as None stays uncontacted, as the inner nodes of series stacks do.
-def mos(x, y, kind, w, l, gates, columns, up):
+# given as None stays uncontacted, as the inner nodes of series stacks do. Columns of the
+# nets in short are contacted only at the end where their met1 leaves.
+def mos(x, y, kind, w, l, gates, columns, up, short=()):
     sd = 0.29 if l >= 0.33 else 0.4
     width = len(gates) * l + len(columns) * sd
     rect("diff", x, y, x + width, y + w)
@@ -110,34 +135,54 @@ def mos(x, y, kind, w, l, gates, columns, up):
         if net is None:
             continue
         cx = x + sd / 2 + k * (l + sd)
-        for cy in licons:
+        kept, reached, ends = mcons, licons, (low, high)
+        if net in short:
+            kept = mcons[:2] if up else mcons[-2:]
+            reached = [cy for cy in licons if kept[0] - 0.2 <= cy <= kept[-1] + 0.2]
+            ends = (min(reached[0], kept[0]) - 0.165, max(reached[-1], kept[-1]) + 0.165)
+        for cy in reached:
             square("licon", cx, cy, 0.17)
-        rect("li", cx - 0.085, low, cx + 0.085, high)
-        for cy in mcons:
+        rect("li", cx - 0.085, ends[0], cx + 0.085, ends[1])
+        for cy in kept:
             square("mcon", cx, cy, 0.17)
-        bottom, upper = mcons[0] - 0.145, mcons[-1] + 0.145
+        bottom, upper = kept[0] - 0.145, kept[-1] + 0.145
         stub(cx, bottom, upper)
         terminals.append((net, cx, upper if up else bottom, -side))
     return terminals, x + width
 
 
-# Place islands side by side, bottoms aligned
-def row(x, y, up, islands, gap=0.7):
+# Place islands side by side, bottoms aligned; an island may give its own gap to the next
+def row(x, y, up, islands, gap=0.7, short=()):
     terminals = []
-    for kind, w, l, gates, columns in islands:
-        found, x = mos(x, y, kind, w, l, gates, columns, up)
+    for kind, w, l, gates, columns, *after in islands:
+        found, x = mos(x, y, kind, w, l, gates, columns, up, short)
         terminals += found
-        x += gap
-    return terminals, x - gap
+        x += after[0] if after else gap
+    return terminals, x - (after[0] if after else gap)
 
 
 # Horizontal met2 tracks between rows, bottom to top
 class Channel:
     def __init__(self, y, nets):
         self.nets = nets
-        self.y = [y + 0.3 + 0.6 * i for i in range(len(nets))]
-        self.top = y + 0.6 * len(nets)
+        self.y = []
+        for net in nets:
+            pitch = 1.0 if net in WIDE else 0.6
+            self.y.append(y + pitch / 2)
+            y += pitch
+        self.top = y
         self.span = {}
+
+    # Run the shield tracks beside each bias track at least as far as it goes
+    def shield(self):
+        for i, net in enumerate(self.nets):
+            if net not in SHIELDS or i not in self.span:
+                continue
+            for j in (i - 1, i + 1):
+                assert self.nets[j] == SHIELDS[net], f"{net} track without its {SHIELDS[net]} shield"
+                low, high = self.span[i]
+                near = self.span.get(j, (low, high))
+                self.span[j] = (min(low, near[0]), max(high, near[1]))
 
 
 # Run each terminal's met1 to the nearest track of its net
@@ -150,8 +195,9 @@ def connect(terminals, channel, side):
         options = [i for i, name in enumerate(channel.nets) if name == net]
         i = options[0] if side > 0 else options[-1]
         y = channel.y[i]
-        rect("met1", x - 0.13, start, x + 0.13, y + side * 0.16)
-        square("via1", x, y, 0.15)
+        reach = 0.32 if net in WIDE else 0.16
+        rect("met1", x - 0.13, start, x + 0.13, y + side * reach)
+        vias("via1", x, y, net)
         low, high = channel.span.get(i, (x, x))
         channel.span[i] = (min(low, x), max(high, x))
 
@@ -214,79 +260,129 @@ def mim(x, y, size, pitch):
     rect("met4", x + 0.195, y + 0.195, x + size - 0.195, y + size - 0.195)
 
 
-# Draw the pbias units in the vdd n-well with the start-up PMOS beside them
+# Draw the pbias units in the vdd n-well with the start-up and clamp PMOS beside them
+# Units pair up on shared drains as (drain, pairs), tail units in the middle. The clamp
+# replica xrefp has no partner, so its drain ends the diffusion under six dummies tied to
+# it; fewer leave its edge stress more than 0.1 per um from the tail's.
+# Drains are contacted only at their far end from the gate contacts, because li and met1
+# along the whole finger coupled pbias to out and cs and cost about 0.5 dB of psrr_1meg.
+# The few um of diffusion left in series are harmless in a current source's drain. The
+# window switch ends the row, so its floating supply drain runs little wire over the well.
 def pmos_rows():
-    units = [("pbias", "out")] * 5 + [("pbias", "nbias")] + [("pbias", "cs")] * 2 \
-        + [("pbias", "pbias")] + [("pbias", "out")] * 5
-    gates, columns = ["vdd"], ["vdd", "vdd"]
-    for gate, drain in units:
-        gates += [gate, gate]
-        columns += [drain, "vdd"]
-    below = Channel(0.71, ["vdd", "out", "cs", "nbias", "pbias", "ready", "ready_b", "start"])
+    units = [("out", 5), ("ready", 1), ("cs", 2), ("pbias", 1), ("cs", 2), ("nbias", 1), ("out", 5)]
+    gates, columns = ["vdd"] * 2, ["vdd"] * 3
+    for drain, pairs in units:
+        gates += ["pbias"] * 2 * pairs
+        columns += [drain, "vdd"] * pairs
+    gates += ["pbias"] + ["lift"] * 6
+    columns += ["lift"] * 7
+    below = Channel(0.71, ["vdd", "out", "cs", "lift", "ready_b", "start", "open", "timer", "closed", "ready", "vss",
+                           "supply", "vss", "nbias", "vss", "vdd", "pbias", "vdd"])
     y = below.top + 0.5
     terminals, right = row(0.0, y, True, [
-        ("p", 5, 1, gates + ["pbias", "pbias"], columns + ["ready", "vdd"]),
-        ("p", 5, 1, ["vdd"], ["vdd", "vdd"]),
+        ("p", 5, 1, gates, columns),
         ("p", 0.84, 0.15, ["ready", "hold", "ready"], ["ready_b", "vdd", None, "start"]),
         ("p", 1, 0.15, ["hold_b"], ["vdd", "pbias"]),
-    ])
+        ("p", 1, 4, ["pbias"], ["vdd", "timer"]),
+        ("p", 0.84, 1, ["timer"], ["vdd", "open"]),
+        ("p", 0.84, 0.25, ["open"], ["vdd", "closed"]),
+        ("p", 4, 0.25, ["closed"], ["vdd", "supply"]),
+    ], short={"out", "cs", "nbias", "ready", "lift", "supply", "timer"})
     ties = [x for net, x, _, side in terminals if net == "vdd" and side < 0]
     connect(tap_strip(-0.5, right + 0.5, 0.0, "n", "vdd", 1, ties), below, 1)
-    rect("nwell", -0.8, -0.3, right + 0.8, y + 5.3)
-    above = Channel(y + 5.8, ["pbias", "vdd", "ready", "hold", "hold_b"])
+
+    # a second n-tap over the gates keeps every P-diffusion within latch-up reach; it is
+    # tied only between the wide units' gates, where the stubs have room
+    above = Channel(y + 6.9, ["vdd", "pbias", "vdd", "lift", "ready", "hold", "hold_b", "closed", "timer", "open"])
+    units_end = len(gates) + len(columns) * 0.29
+    ties = [x for x in ties if x < units_end]
+    connect(tap_strip(-0.5, right + 0.5, y + 5.9, "n", "vdd", 1, ties), above, 1)
+
+    # run the well on under the pbias gate track, so that its shields include the well below
+    rect("nwell", -0.8, -0.3, right + 0.8, above.y[2] + 0.6)
     connect(terminals, below, -1)
     connect(terminals, above, 1)
     return [below, above], right
 
 
-# Draw the NMOS rows inside a vss ring: the start-up row with the keeper and re-arm chain,
-# the bias, then the mirror load beside the second stage
+# Draw the NMOS rows inside a vss ring: the start-up and clamp logic, the bias, then the
+# mirror load beside the second stage and the clamp's replica
 def nmos_rows(bottom):
-    below = Channel(bottom + 0.8, ["vdd", "ready_b", "hold", "ready", "start"])
+    below = Channel(bottom + 0.8, ["vdd", "ready_b", "hold", "ready", "start", "open", "timer"])
     y = below.top + 0.8
     startup, startup_end = row(0.0, y, False, [
         ("n", 0.42, 8, ["ready_b"] * 2 + ["vdd"] * 5, ["vss", None, "ready", None, None, None, None, "vss"]),
         ("n", 0.42, 0.15, ["hold", "ready", "hold", "ready"], ["ready", "vss", "start", "vss", "ready_b"]),
         ("n", 1, 0.15, ["hold"], ["vss", "nbias"]),
         ("n", 0.42, 2, ["start"], ["vss", "pbias"]),
+        ("n", 0.42, 0.15, ["hold", "hold", "start", "open"], ["lift", "vss", "timer", "vss", "closed"]),
+        ("n", 0.42, 1, ["timer"], ["vss", "open"]),
     ])
     connect(startup, below, -1)
-    middle = Channel(y + 1 + 0.5, ["ready", "start", "ready_b", "nbias", "pbias", "vss", "pbias", "nbias", "source"])
+    middle = Channel(y + 1 + 0.5, ["ready", "start", "ready_b", "lift", "timer", "closed", "open", "vss", "nbias",
+                                   "vss", "vdd", "pbias", "vdd", "vss", "nbias", "vss", "source"])
     connect(startup, middle, 1)
 
-    # bias NMOS as B B A B B with a dummy at each end, over a p-tap that keeps it within latch-up reach
+    # bias NMOS as B B A B B on three diffusions, over a p-tap that keeps it within latch-up reach
+    # xm1 and xm2 share no net, so each diffusion ends in dummies tied to its own outer nets.
+    # xm1 sits one pitch in from its diffusion's end, as every xm2 finger does, and the wider
+    # gap before it puts its gate on the centroid of the xm2 fingers.
     y = middle.top + 1.41
+    xm2 = ("n", 4, 2, ["source", "nbias", "nbias", "source"], ["source", "source", "pbias", "source", "source"])
     bias, bias_end = row(0.0, y, True, [
-        ("n", 4, 2, ["vss"], ["vss", "vss"]),
-        ("n", 4, 2, ["nbias"] * 2, ["source", "pbias", "source"]),
-        ("n", 4, 2, ["nbias"], ["vss", "nbias"]),
-        ("n", 4, 2, ["nbias"] * 2, ["source", "pbias", "source"]),
-        ("n", 4, 2, ["vss"], ["vss", "vss"]),
+        xm2 + (0.7 + 2.29,),
+        ("n", 4, 2, ["vss", "nbias", "nbias", "nbias"], ["vss", "vss", "nbias", "nbias", "nbias"]),
+        xm2,
     ])
     ties = [x for net, x, _, side in bias if net == "vss" and side < 0]
-    connect(tap_strip(-0.3, bias_end + 0.5, middle.top + 0.4, "p", "vss", -1, ties), middle, -1)
     connect(bias, middle, -1)
-    gates = Channel(y + 4 + 0.8, ["nbias", "vss", "d1", "vo1"])
+    gates = Channel(y + 4 + 0.8, ["source", "vss", "nbias", "vss", "d1", "vo1", "ref", "lift"])
     connect(bias, gates, 1)
 
-    # mirror load as A B B A, then m6 at the same orientation
+    # mirror load as A A B B B B A A between vss dummies, m6 at the same orientation, then
+    # the m6 replica and the clamp devices
+    # Each half is two 5 um fingers on a shared drain, so the row ends in vss columns. Dummies
+    # tied to d1 at the ends loaded the mirror pole and cost about 0.8 dB of psrr_1meg.
     y = gates.top + 0.8
     mirror, mirror_end = row(0.0, y, False, [
-        ("n", 4, 4, ["vss"], ["vss", "vss"]),
-        ("n", 4, 4, ["d1"] * 4, ["d1", "vss", "vo1", "vss", "d1"]),
-        ("n", 4, 4, ["vss"], ["vss", "vss"]),
-        ("n", 9, 2, ["vss"] + ["vo1"] * 4 + ["vss"], ["vss", "vss", "out", "vss", "out", "vss", "vss"]),
+        ("n", 5, 4, ["vss"] + ["d1"] * 8 + ["vss"],
+         ["vss", "vss", "d1", "vss", "vo1", "vss", "vo1", "vss", "d1", "vss", "vss"]),
+        ("n", 6.75, 1.5, ["vss"] + ["vo1"] * 10 + ["vss"], ["vss"] * 2 + ["out", "vss"] * 5 + ["vss"]),
+        ("n", 3.75, 1.5, ["ref"], ["vss", "ref"]),
+        ("n", 4, 1, ["lift"], ["ref", "lift"]),
+        ("n", 1, 1, ["lift"], ["vo1", "supply"]),
     ])
     connect(mirror, gates, -1)
-    drains = Channel(y + 9 + 0.5, ["vss", "d1", "vo1", "out"])
+    drains = Channel(y + 6.75 + 1.4, ["vss", "d1", "vo1", "ref", "lift", "vss", "supply", "vss", "out"])
     connect(mirror, drains, 1)
 
+    # run the p-taps across the whole ring, below the bias and above the mirror row, to keep
+    # every N-diffusion within latch-up reach
     right = max(startup_end, bias_end, mirror_end)
+    connect(tap_strip(-0.3, right + 1.0, middle.top + 0.4, "p", "vss", -1, ties), middle, -1)
+
+    # lay an n-well tied to vdd under the pbias track and its shields, so that the track's
+    # area capacitance goes to vdd rather than to the substrate
+    track = middle.nets.index("pbias")
+    low = middle.span[track][0] - 0.6
+    rect("nwell", low, middle.y[track - 1] - 0.6, right + 0.6, middle.y[track + 1] + 0.6)
+    x, y_tie = right, middle.y[track - 1]
+    rect("tap", x - 0.38, y_tie - 0.205, x + 0.38, y_tie + 0.205)
+    rect("nsdm", x - 0.505, y_tie - 0.33, x + 0.505, y_tie + 0.33)
+    for cx in (x - 0.17, x + 0.17):
+        square("licon", cx, y_tie, 0.17)
+    rect("li", x - 0.335, y_tie - 0.085, x + 0.335, y_tie + 0.085)
+    square("mcon", x, y_tie, 0.17)
+    rect("met1", x - 0.2, y_tie - 0.32, x + 0.2, y_tie + 0.32)
+    vias("via1", x, y_tie, "vdd")
+    ties = [x for net, x, _, side in mirror if net == "vss" and side > 0]
+    connect(tap_strip(-0.3, right + 1.0, y + 7.25, "p", "vss", 1, ties), drains, 1)
     ring(-1.2, bottom, right + 1.2, drains.top + 0.8, "p")
     return [below, middle, gates, drains], right, drains.top + 0.8
 
 
-# Draw the input pair in its own n-well, one row of dummies on every side
+# Draw the input pair in its own n-well, one row of dummies on every side, inside a vss
+# p-tap ring; return its channels, the right side of its n-tap ring and the vss wire
 def input_pair(bottom, centre):
     width = 6 * 4 + 7 * 0.29
     x = round((centre - width / 2) * 200) / 200
@@ -309,6 +405,7 @@ def input_pair(bottom, centre):
     connect(lower, channels[-1], 1)
     y = channels[-1].top + 0.5
     first, _ = row(x, y, True, [halves[0]])
+    tie_y = y + 6.25
     connect(first, channels[-1], -1)
     channels.append(Channel(y + 12.5 + 0.8, ["inn", "inp", "cs", "inn", "inp"]))
     connect(first, channels[-1], 1)
@@ -326,32 +423,48 @@ def input_pair(bottom, centre):
     top_y = channels[-1].top + 0.8
     ring(x - 1.2, bottom, right + 1.2, top_y, "n")
     rect("nwell", x - 1.7, bottom - 0.5, right + 1.7, top_y + 0.5)
-    return channels, right + 1.2
+
+    # tie the p-tap ring to vss on a wire level with the lower half, where no track runs
+    ring(x - 2.5, bottom - 1.3, right + 2.5, top_y + 1.3, "p")
+    vias("via1", right + 2.5, tie_y, "vss")
+    return channels, right + 1.2, ("vss", tie_y, right + 2.5)
 
 
-# Draw Cc over no device, the resistors with a dummy strip each side, and the latch
-# capacitors; return the met2 wires that reach the buses as (net, y, x)
+# Draw Cc as two MIM units over no device, the resistors with a dummy strip each side, and
+# the latch and timer capacitors; return the met2 wires to the buses as (net, y, x) and the
+# right edge
 def passives():
     wires = []
     resistor_top = -6.0
     cc_top = resistor_top - 1.0
-    mim(0.5, cc_top - 31.6, 31.6, 0.8)
-    rect("met3", 10.0, cc_top + 0.2, 12.0, resistor_top + 1.2)
-    cuts("via2", 10.2, resistor_top + 0.7, 11.8, resistor_top + 1.1, 0.2, 0.4)
-    wires.append(("out", resistor_top + 0.9, 10.0))
+    size = 26.5
+    units = [0.5, 0.5 + size + 1.2]
+    for x in units:
+        mim(x, cc_top - size, size, 0.8)
+
+    # join the bottom plates on met3 and the top plates on met4
+    rect("met3", units[0] + size, cc_top - size - 0.2, units[1], cc_top + 0.2)
+    rect("met4", units[0] + size - 1.0, cc_top - size / 2 - 1.0, units[1] + 1.0, cc_top - size / 2 + 1.0)
+
+    # bring out up from the bottom plates
+    out_lane = resistor_top + 0.9
+    rect("met3", 10.0, cc_top + 0.2, 12.0, out_lane + 0.4)
+    cuts("via2", 10.2, out_lane - 0.3, 11.8, out_lane + 0.3, 0.2, 0.4)
+    wires.append(("out", out_lane, 10.0))
 
     # tie the resistor heads: tops up to their lanes, vss bottoms to one strap
-    strips = [(35.5, 20, "vss", "vss"), (37.91, 20, "cc_in", "ccm"), (40.32, 36, "source", "vss"),
-              (42.73, 36, "vss", "vss")]
-    lanes = {"vss": 1.5, "source": 2.1, "cc_in": 2.7}
+    first = units[1] + size + 2.5
+    strips = [(first, 12, "vss", "vss"), (first + 2.41, 12, "cc_in", "ccm"), (first + 4.82, 36, "source", "vss"),
+              (first + 7.23, 36, "vss", "vss")]
+    lanes = {"vss": 2.0, "source": 2.8, "cc_in": 3.4}
     strap = resistor_top - 36 - 4.16 - 0.8
     tails = []
     for x, l, top_net, bottom_net in strips:
         head, tail = resistor(x, resistor_top, l)
         tails.append(tail)
         lane = resistor_top + lanes[top_net]
-        stub(x, head, lane + 0.16)
-        square("via1", x, lane, 0.15)
+        stub(x, head, lane + (0.32 if top_net in WIDE else 0.16))
+        vias("via1", x, lane, top_net)
         wires.append((top_net, lane, x))
         if bottom_net == "vss":
             stub(x, tail, strap)
@@ -359,46 +472,62 @@ def passives():
     rect("rpm", low - 0.905, strap + 0.6, high + 0.905, resistor_top + 0.2)
     rect("psdm", low - 0.815, strap + 0.69, high + 0.815, resistor_top + 0.11)
     rect("npc", low - 0.8, strap + 0.705, high + 0.8, resistor_top + 0.095)
-    rect("met1", low - 0.13, strap - 0.2, high + 0.3, strap + 0.2)
-    square("via1", high, strap, 0.15)
+    rect("met1", low - 0.13, strap - 0.35, high + 0.3, strap + 0.35)
+    vias("via1", high, strap, "vss")
     wires.append(("vss", strap, high))
 
-    # join ccm from the Rz head to the Cc top plate on met4
+    # join ccm from the Rz head to the Cc top plates on met4
     via_stack(strips[1][0], tails[1], 1, 4)
-    rect("met4", 31.0, tails[1] - 0.3, strips[1][0], tails[1] + 0.3)
+    rect("met4", units[1] + size - 1.0, tails[1] - 0.3, strips[1][0], tails[1] + 0.3)
 
-    # latch capacitors, top plate first: ready to vss and vdd to ready_b
-    x = 47.0
-    for y, top_net, bottom_net in ((resistor_top - 12, "ready", "vss"), (resistor_top - 20, "vdd", "ready_b")):
-        mim(x, y, 2.0, 0.4)
-        rect("met3", x + 2.2, y - 0.2, x + 3.4, y + 0.6)
-        square("via2", x + 2.9, y + 0.2, 0.2)
-        wires.append((bottom_net, y + 0.2, x + 2.9))
-        rect("met4", x + 0.7, y + 1.8, x + 1.3, y + 5.0)
-        via_stack(x + 1.0, y + 4.7, 2, 4)
-        wires.append((top_net, y + 4.7, x + 1.0))
-    return wires
+    # latch capacitors, top plate first: ready to vss and vdd to ready_b; then the timer
+    # capacitor, timer to vss
+    x = high + 3.0
+    for y, side, top_net, bottom_net in ((resistor_top - 12, 2.0, "ready", "vss"),
+                                         (resistor_top - 20, 2.0, "vdd", "ready_b"),
+                                         (resistor_top - 34, 4.0, "timer", "vss")):
+        mim(x, y, side, 0.4 if side < 3 else 0.8)
+        rect("met3", x + side + 0.2, y - 0.4, x + side + 1.4, y + 0.8)
+        vias("via2", x + side + 0.9, y + 0.2, bottom_net)
+        wires.append((bottom_net, y + 0.2, x + side + 0.9))
+        centre = x + side / 2
+        rect("met4", centre - 0.3, y + side - 0.2, centre + 0.3, y + side + 3.0)
+        via_stack(centre, y + side + 2.7, 2, 4, top_net in WIDE)
+        wires.append((top_net, y + side + 2.7, centre))
+    return wires, x + 4.0 + 1.4
 
 
 # Run the tracks and wires to the buses, and label the ports on the buses
 def buses(channels, wires, spine):
-    bus_x = {net: spine + 1.0 * i for i, net in enumerate(BUSES)}
+    places = {}
+    for i, net in enumerate(BUSES):
+        places.setdefault(net, []).append(i)
     for channel in channels:
         for i, (low, high) in channel.span.items():
             wires.append((channel.nets[i], channel.y[i], low, high))
     reach = {}
     for net, y, low, *rest in wires:
         high = rest[0] if rest else low
-        x = bus_x[net]
-        rect("met2", min(low, x) - 0.2, y - 0.15, max(high, x) + 0.3, y + 0.15)
-        square("via2", x, y, 0.2)
-        reach.setdefault(net, []).append(y)
-    for net, ys in reach.items():
-        x = bus_x[net]
+        xs = [spine + i for i in places[net]]
+        half = 0.35 if net in WIDE else 0.15
+        rect("met2", min(low, *xs) - 0.2, y - half, max(high, *xs) + 0.3, y + half)
+        for i in places[net]:
+            vias("via2", spine + i, y, net)
+            reach.setdefault(i, []).append(y)
+
+    # stretch each shield bus over the whole of its bias bus
+    for i, net in enumerate(BUSES):
+        if net in SHIELDS:
+            for j in (i - 1, i + 1):
+                assert BUSES[j] == SHIELDS[net], f"{net} bus without its {SHIELDS[net]} shield"
+                reach[j] = reach.get(j, []) + [min(reach[i]), max(reach[i])]
+    for i, ys in reach.items():
+        x = spine + i
         rect("met3", x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
-        if net in PORTS:
+        net = BUSES[i]
+        if net in PORTS + NAMED and places[net][0] == i:
             text = db.Text(net, db.Trans(db.Point(nm(x), nm(max(ys)))))
-            text.halign = db.HAlign.HAlignRight if BUSES.index(net) % 2 else db.HAlign.HAlignLeft
+            text.halign = db.HAlign.HAlignRight if i % 2 else db.HAlign.HAlignLeft
             top.shapes(layout.layer(*LABEL)).insert(text)
 
 
@@ -407,17 +536,20 @@ def tie_ring(channels, x, net):
     for channel in channels:
         for i, name in enumerate(channel.nets):
             if name == net and i in channel.span:
-                square("via1", x, channel.y[i], 0.15)
+                vias("via1", x, channel.y[i], net)
 
 
 def build():
     pmos_channels, pmos_end = pmos_rows()
     nmos_channels, nmos_end, nmos_top = nmos_rows(pmos_channels[-1].top + 0.8)
-    pair_channels, pair_ring = input_pair(nmos_top + 2.0, nmos_end / 2)
+    pair_channels, pair_ring, pair_tie = input_pair(nmos_top + 2.5, nmos_end / 2)
+    channels = pmos_channels + nmos_channels + pair_channels
+    for channel in channels:
+        channel.shield()
     tie_ring(nmos_channels, nmos_end + 1.2, "vss")
     tie_ring(pair_channels, pair_ring, "cs")
-    wires = passives()
-    buses(pmos_channels + nmos_channels + pair_channels, wires, max(pmos_end, nmos_end) + 4.0)
+    wires, passives_end = passives()
+    buses(channels, wires + [pair_tie], max(pmos_end, nmos_end, passives_end) + 4.0)
 
 
 def main():

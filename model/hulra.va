@@ -6,7 +6,7 @@
 module hulra_model(VDD, VSS, EN, INP, INN, OUT, DIV_LOW);
     inout VDD, VSS, EN, INP, INN, OUT, DIV_LOW;
     electrical VDD, VSS, EN, INP, INN, OUT, DIV_LOW;
-    electrical switched, compensated, starting, ready, vo1, cc_in;
+    electrical switched, compensated, starting, ready, timed, vo1, cc_in;
 
     // small signal
     parameter real dc_gain = 5000 from (1:inf);
@@ -15,8 +15,8 @@ module hulra_model(VDD, VSS, EN, INP, INN, OUT, DIV_LOW);
     parameter real load_capacitance = 10e-12 from (0:inf);
     parameter real divider_resistance = 90e3 from (0:inf);
     parameter real miller_capacitance = 2e-12 from (0:inf);
-    // gate capacitance of one 25/4 side of the pair, two thirds of W L Cox
-    parameter real input_capacitance = 0.5e-12 from [0:inf);
+    // the pair's capacitance from gate to gate, as INN sees it on the transistors (about 0.04 to 0.09 pF)
+    parameter real input_capacitance = 0.1e-12 from [0:inf);
 
     // large signal
     parameter real stage1_slew = 5e6 from (0:inf);
@@ -50,6 +50,10 @@ module hulra_model(VDD, VSS, EN, INP, INN, OUT, DIV_LOW);
     // Two equal lags reach 90 % at 3.89 time constants.
     localparam real tau_start = start_time / 3.89;
     localparam real clamp_conductance = 1e-3;
+    // start clamp: vo1 is held this far below its level for about the window after each bias start, as the
+    // transistors' replica clamp and its pbias timer do
+    localparam real clamp_depth = 0.12;
+    localparam real window_time = 0.15e-6;
     localparam real pulldown_conductance = 1e-3;
     localparam real logic_width = 0.05;
     localparam real swing_width = 0.02;
@@ -87,6 +91,10 @@ module hulra_model(VDD, VSS, EN, INP, INN, OUT, DIV_LOW);
         I(ready) <+ tau_start * ddt(V(ready));
         state = min(max(V(ready), 0), 1);
 
+        // start window, open while the timer lags the bias state
+        I(timed) <+ V(timed) - state;
+        I(timed) <+ window_time * ddt(V(timed));
+
         // first stage, its slew limit set by the current into Cc
         drive = state * stage1_current * tanh(V(INP, INN) / v_linear);
         I(vo1, VSS) <+ drive + (V(vo1, VSS) - vo1_bias) / r1;
@@ -95,6 +103,9 @@ module hulra_model(VDD, VSS, EN, INP, INN, OUT, DIV_LOW);
         // vo1 pulled down while off, and kept within its swing
         I(vo1, VSS) <+ holding * pulldown_conductance * V(vo1, VSS);
         I(vo1, VSS) <+ clamp_conductance * (max(V(vo1, VSS) - vdd, 0) - max(-0.3 - V(vo1, VSS), 0));
+
+        // start clamp against wind-up
+        I(vo1, VSS) <+ -clamp_conductance * max(state - V(timed), 0) * max(vo1_bias - clamp_depth - V(vo1, VSS), 0);
 
         // compensation switch with the nulling resistance 1/gm6, then Cc, which holds its charge while open
         I(vo1, cc_in) <+ V(vo1, cc_in) * (gm2 * closed + leakage);
@@ -112,9 +123,10 @@ module hulra_model(VDD, VSS, EN, INP, INN, OUT, DIV_LOW);
         I(VDD, OUT) <+ source;
         I(OUT, VSS) <+ sink + (holding * off_conductance + leakage) * V(OUT, VSS);
 
-        // input pair gates
-        I(INP, VSS) <+ input_capacitance * ddt(V(INP, VSS));
-        I(INN, VSS) <+ input_capacitance * ddt(V(INN, VSS));
+        // input pair, gate to gate
+        // The pair's gates couple through its common source, so the capacitance sits between INP and INN. A
+        // grounded one at each input adds a pole at FB that the transistors don't have.
+        I(INP, INN) <+ input_capacitance * ddt(V(INP, INN));
 
         // supply and divider switch
         I(VDD, VSS) <+ state * quiescent_current + leakage * vdd;

@@ -1,6 +1,6 @@
 * Hulra bias
 
-.subckt hulra_bias vdd vss hold hold_b pbias
+.subckt hulra_bias vdd vss hold hold_b pbias start
 
 * PMOS mirror
 * Two unit devices a branch give 10 uA at tt, and xm4a and xm4b form the diode that sets pbias.

@@ -2,11 +2,16 @@
 
 .subckt hulra_ota vdd vss inp inn out pbias vo1 cc_in cs
 
-* tail current source, 4 units of the bias mirror
+* tail current source, 8 units of the bias mirror
+* 40 uA into 2.8 pF slews the first stage at over twice OUT's rising slew, which a start needs against wind-up.
 xm5a cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm5b cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm5c cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm5d cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5e cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5f cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5g cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5h cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair, two halves a side for the common centroid
 * WL of 200 um2 a side keeps the pair's share of offset near 1.6 mV sigma at OUT.
@@ -17,18 +22,26 @@ xm1b d1 inn cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 
 xm2a vo1 inp cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xm2b vo1 inp cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* mirror load, 5 uA a square like m6
-xm3a d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3b d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4a vo1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4b vo1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror load
+* WL of 40 um2 a half keeps the mirror's share of offset small at 20 uA a side.
+xm3a d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3b d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4a vo1 d1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4b vo1 d1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* second stage driver, 90 uA at the current density of m3
-* Equal density to m3 and m4 sets vo1 to VGS3, which cancels the systematic offset.
-xm6a out vo1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm6b out vo1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm6c out vo1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm6d out vo1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* second stage driver, ten fingers for 100 uA
+* 2.5 times the first core's width keeps vo1 low enough at 100 uA sunk that the compensation switch keeps its
+* overdrive. L = 1.5 um balances the warm start's rise against its dip; L = 1 um dips too far at ff_hot.
+xm6a out vo1 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm6b out vo1 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm6c out vo1 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm6d out vo1 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm6e out vo1 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm6f out vo1 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm6g out vo1 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm6h out vo1 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm6i out vo1 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xm6j out vo1 vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
 
 * second stage load, 20 units for 100 uA
 xm7_1 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -53,8 +66,10 @@ xm7_19 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.5
 xm7_20 out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * compensation, nulling resistor then Miller capacitor
+* Cc scales with the tail to keep GBW, as two equal MIM units, and Rz is shortened to match the wider m6.
 * The bottom plate (c1) goes to out, the low-impedance side, to keep its substrate load off ccm.
-xrz cc_in ccm vss sky130_fd_pr__res_high_po w=1.41 l=20
-xcc ccm out sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xrz cc_in ccm vss sky130_fd_pr__res_high_po w=1.41 l=12
+xcca ccm out sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+xccb ccm out sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 
 .ends hulra_ota

@@ -1,5 +1,7 @@
 """Matching checks on the drawn core."""
 
+import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,8 +10,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "hulra_core.gds"
+SCRIPT = ROOT / "layout" / "hulra_core.py"
+PLANTED = ROOT / "tests" / "cases" / "dummy_island.patch"
 GRID = 0.005
-RAILS = {"vdd", "vss"}
+
+# spread allowed in a device's mean edge stress term, 1/(sa + L/2) + 1/(sb + L/2), per um
+STRESS_SPREAD = 0.1
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "res": (66, 13),
@@ -27,10 +33,26 @@ class Gate:
     net: int
     name: str
     sides: set = field(default_factory=set)
+    sa: float = None
+    sb: float = None
 
     @property
     def area(self):
         return self.box.area()
+
+    @property
+    def dummy(self):
+        """Gate, source and drain on one net, which LVS drops."""
+        return self.sides == {self.net}
+
+    @property
+    def size(self):
+        return round(self.box.height(), 3), round(self.box.width(), 3)
+
+    @property
+    def stress(self):
+        half = self.box.width() / 2
+        return 1 / (self.sa + half) + 1 / (self.sb + half)
 
 
 def region(layout, name):
@@ -69,6 +91,7 @@ def trace(layout):
     # probe each gate's poly and the diffusion just beyond its edges
     gates = []
     diff, poly, lvtn = region(layout, "diff"), region(layout, "poly"), region(layout, "lvtn")
+    diff.merge()
     kinds = {
         "lvt": (diff & region(layout, "psdm") & poly & lvtn, "psd"),
         "p": ((diff & region(layout, "psdm") & poly) - lvtn, "psd"),
@@ -85,8 +108,19 @@ def trace(layout):
                 found = l2n.probe_net(layer[sd], point)
                 if found is not None:
                     gate.sides.add(found.cluster_id)
+            gate.sa, gate.sb = edges(diff, polygon.bbox(), layout.dbu)
             gates.append(gate)
     return gates
+
+
+def edges(diff, gate, dbu):
+    """Return the distances from a gate to the left and right ends of its diffusion, along the channel."""
+    line = db.Region(db.Box(gate.left - 10**6, gate.center().y - 1, gate.right + 10**6, gate.center().y + 1))
+    for piece in (line & diff).each_merged():
+        span = piece.bbox()
+        if span.left <= gate.left and span.right >= gate.right:
+            return (gate.left - span.left) * dbu, (span.right - gate.right) * dbu
+    return None, None
 
 
 def centroid(gates):
@@ -147,34 +181,80 @@ def test_pair_sides_share_one_centroid(core):
     check_common_centroid(core)
 
 
-def test_dummies_flank_every_matched_row(core):
-    pair = [g for g in core if g.kind == "lvt" and g.name in ("inp", "inn")]
+def matched_groups(gates):
+    """Return the matched groups of the core by name, each without its dummies."""
+    pair = [g for g in gates if g.kind == "lvt" and g.name in ("inp", "inn")]
+    assert pair, "no lvt gate is connected to inp or inn"
     cs = set.intersection(*(g.sides for g in pair))
     assert len(cs) == 1, "the pair has no single common source"
     d1 = set.union(*(g.sides for g in pair if g.name == "inn")) - cs
     assert len(d1) == 1, "the inn side has no single drain"
-    tail = [g for g in core if g.kind == "p" and g.sides & cs]
+    tail = [g for g in gates if g.kind == "p" and g.sides & cs]
     pbias = {g.net for g in tail}
     assert len(pbias) == 1, "the tail units have no single gate net"
-    drain_pbias = [g.net for g in core if g.kind == "n" and g.sides & {g2.net for g2 in tail}]
+    unit = {g.size for g in tail}
+    assert len(unit) == 1, "the tail units differ in size"
+    drain_pbias = [g.net for g in gates if g.kind == "n" and not g.dummy and g.sides & pbias]
     nbias = max(set(drain_pbias), key=drain_pbias.count)
-
-    # dummies: gate and both sides on one rail or the pair's well
-    wells = {g.net for g in core if g.name in RAILS} | cs
-    dummies = {g for g in core if g.net in wells and g.sides <= {g.net}}
-    print(f"found {len(dummies)} dummy gates")
-
-    groups = {
-        "input pair": (pair, [(-1, 0), (1, 0), (0, -1), (0, 1)]),
-        "mirror load": ([g for g in core if g.kind == "n" and g.net in d1], [(-1, 0), (1, 0)]),
-        "bias NMOS": ([g for g in core if g.kind == "n" and g.net == nbias], [(-1, 0), (1, 0)]),
-        "pbias units": ([g for g in core if g.kind == "p" and g.net in pbias], [(-1, 0), (1, 0)]),
+    return {
+        "input pair": pair,
+        "mirror load": [g for g in gates if g.kind == "n" and g.net in d1 and not g.dummy],
+        "bias NMOS": [g for g in gates if g.kind == "n" and g.net == nbias and not g.dummy],
+        "pbias units": [g for g in gates if g.kind == "p" and g.net in pbias and g.size in unit and not g.dummy],
     }
-    for name, (group, directions) in groups.items():
+
+
+def stress_spread(name, group):
+    """Return the spread of the devices' mean stress terms in a group, a device being its
+    fingers with one gate net and one pair of diffusion nets."""
+    devices = {}
+    for gate in group:
+        assert gate.sa is not None, f"{name}: the gate at {gate.box} has no diffusion edge along its channel"
+        devices.setdefault((gate.net, frozenset(gate.sides)), []).append(gate)
+    means = sorted(sum(g.stress for g in fingers) / len(fingers) for fingers in devices.values())
+    terms = ", ".join(f"{mean:.3f}" for mean in means)
+    print(f"{name}: {len(group)} fingers in {len(devices)} devices, mean stress terms {terms} per um")
+    return means[-1] - means[0]
+
+
+def check_stress(gates):
+    """Require every matched group's devices to see the same mean edge stress."""
+    for name, group in matched_groups(gates).items():
         assert group, f"no {name} gates were found"
-        missing = unflanked(group, core, dummies, directions)
+        spread = stress_spread(name, group)
+        assert spread <= STRESS_SPREAD, \
+            f"{name}: mean stress terms spread {spread:.3f} per um, over {STRESS_SPREAD}"
+
+
+def test_dummies_flank_every_matched_row(core):
+    dummies = {g for g in core if g.dummy}
+    print(f"found {len(dummies)} dummy gates")
+    directions = {"input pair": [(-1, 0), (1, 0), (0, -1), (0, 1)]}
+    for name, group in matched_groups(core).items():
+        assert group, f"no {name} gates were found"
+        missing = unflanked(group, core, dummies, directions.get(name, [(-1, 0), (1, 0)]))
         print(f"{name}: {len(group)} gates, {len(missing)} without a dummy beyond them")
         assert not missing, f"{name} lacks dummies at {missing[:4]}"
+
+
+def test_matched_fingers_see_equal_edge_stress(core):
+    check_stress(core)
+
+
+def test_check_rejects_a_dummy_on_its_own_island(tmp_path):
+    print(f"applying {PLANTED.relative_to(ROOT)} to a copy of {SCRIPT.relative_to(ROOT)}")
+    copy = tmp_path / "layout" / SCRIPT.name
+    copy.parent.mkdir()
+    copy.write_text(SCRIPT.read_text())
+    subprocess.run(["patch", "-p1", "-s", "-i", str(PLANTED)], cwd=tmp_path, check=True, timeout=60)
+    gds = tmp_path / "planted.gds"
+    drawn = subprocess.run([sys.executable, str(copy), str(gds)], capture_output=True, text=True, timeout=300)
+    assert drawn.returncode == 0, f"the patched script failed:\n{drawn.stderr}"
+    print(drawn.stdout.strip())
+    layout = db.Layout()
+    layout.read(str(gds))
+    with pytest.raises(AssertionError, match="mean stress terms spread"):
+        check_stress(trace(layout))
 
 
 def made_up_pair(rows):

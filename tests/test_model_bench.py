@@ -80,21 +80,21 @@ def test_mid_swing_current_of_each_edge():
     # 0.45 to 0.9 V in 100 ns with 45 uA into the rail
     out = ramp(time, 13.1e-6, 13.2e-6, 0.45, 0.9)
     rail = np.where((time > 13.1e-6) & (time < 13.2e-6), 45e-6, 0.0)
-    slope, current = model.mid_swing(time, out, rail, window, 90e3, "rise")
+    slope, current = model.mid_swing(time, out, rail, window, 90e3, 2.8e-12, "rise")
     assert slope == pytest.approx(4.5e6, rel=0.01)
-    assert current == pytest.approx(45e-6 + 0.675 / 90e3 + model.MILLER_CAPACITANCE * 4.5e6, rel=0.01)
+    assert current == pytest.approx(45e-6 + 0.675 / 90e3 + 2.8e-12 * 4.5e6, rel=0.01)
 
     # the same fall, where the divider helps the output stage
-    slope, current = model.mid_swing(time, 1.35 - out, -rail, window, 90e3, "fall")
+    slope, current = model.mid_swing(time, 1.35 - out, -rail, window, 90e3, 2.8e-12, "fall")
     assert slope == pytest.approx(4.5e6, rel=0.01)
-    assert current == pytest.approx(45e-6 - 0.675 / 90e3 + model.MILLER_CAPACITANCE * 4.5e6, rel=0.01)
+    assert current == pytest.approx(45e-6 - 0.675 / 90e3 + 2.8e-12 * 4.5e6, rel=0.01)
 
 
 def test_mid_swing_refuses_a_missing_edge():
     time = np.arange(10e-6, 16e-6, STEP)
     out = ramp(time, 13.1e-6, 13.2e-6, 0.9, 0.45)
     with pytest.raises(MeasureError):
-        model.mid_swing(time, out, np.zeros_like(time), (13e-6, 15e-6), 90e3, "rise")
+        model.mid_swing(time, out, np.zeros_like(time), (13e-6, 15e-6), 90e3, 2.8e-12, "rise")
 
 
 # small step
@@ -206,3 +206,22 @@ def test_ramp_that_never_settles_fails():
     chosen = plot_of("Transient Analysis", {"time": time, "v(vdd)": vdd, "v(out)": 0.4 * vdd, "v(vref)": np.full_like(time, 0.6)})
     with pytest.raises(MeasureError, match="never settles"):
         records.ramp_figures(chosen)
+
+
+def miller_plot(freq, current):
+    columns = {"frequency": np.array(freq, dtype=complex), "i(vcc)": np.array(current, dtype=complex)}
+    return Plot("test", "AC Analysis", "complex", list(columns), len(freq), columns)
+
+
+def test_miller_capacitance_from_one_point():
+    omega = 2 * np.pi * 10e3
+    chosen = miller_plot([10e3], [-1j * omega * 2.8e-12])
+    assert model.miller_capacitance(chosen) == pytest.approx(2.8e-12, rel=1e-9)
+
+
+def test_miller_capacitance_refuses_a_sweep_or_a_far_value():
+    omega = 2 * np.pi * 10e3
+    with pytest.raises(MeasureError, match="exactly one frequency"):
+        model.miller_capacitance(miller_plot([10e3, 20e3], [1j * omega * 2.8e-12] * 2))
+    with pytest.raises(MeasureError, match="far from"):
+        model.miller_capacitance(miller_plot([10e3], [1j * omega * 28e-12]))

@@ -1,5 +1,7 @@
 """Wake-up and burst figures."""
 
+import numpy as np
+
 from measure import MeasureError, NotSettled, transient
 from measure.benches.common import run, vectors
 
@@ -14,6 +16,8 @@ COLD_LIMIT = 50e-3
 # A warm start is refused when the rail has lost more than this while off.
 WARM_LIMIT = 50e-3
 DROOP_DELAY = 0.5e-6
+FINAL_WINDOW = 0.1e-6
+STARTS = ("burst 1 from 0 V with no charge held", "burst 2 from 0 V with the charge held", "burst 3 warm")
 
 
 def bursts(time, enable):
@@ -23,6 +27,32 @@ def bursts(time, enable):
     if len(rises) != len(KINDS) or len(falls) != len(KINDS) or any(fall <= rise for rise, fall in zip(rises, falls)):
         raise MeasureError(f"expected {len(KINDS)} EN pulses, found {len(rises)} rises and {len(falls)} falls")
     return list(zip(rises, falls))
+
+
+def settled_final(time, out, stop, target):
+    """Mean of OUT over the last FINAL_WINDOW before stop, or None unless it lies within EXPECTED_BAND of target."""
+    final = transient.average(time, out, stop - FINAL_WINDOW, stop)
+    return final if abs(final - target) <= EXPECTED_BAND else None
+
+
+def peak_above(time, out, begin, stop, final):
+    """Peak of OUT above final between begin and stop, in mV, held at zero against rounding."""
+    return max(transient.maximum(time, out, begin, stop) - final, 0.0) * 1e3
+
+
+def rise_above_final(time, out, start, stop, target):
+    """Peak of OUT in mV above its final value, from the moment OUT first stands at or below that value after start.
+
+    A held rail that begins above its final value is not counted until the start's dip has taken OUT below it. The
+    window always holds the final samples, so the figure is never negative. It is nan unless OUT settles within
+    EXPECTED_BAND of target, so an output that never moved can't read as a clean start.
+    """
+    final = settled_final(time, out, stop, target)
+    if final is None:
+        return float("nan")
+    below = (time >= start) & (time <= stop) & (out <= final)
+    begin = min(float(time[below][0]), stop - FINAL_WINDOW) if below.any() else stop - FINAL_WINDOW
+    return peak_above(time, out, begin, stop, final)
 
 
 def figures(chosen):
@@ -43,8 +73,8 @@ def figures(chosen):
                 found["t_wake_us"].append(transient.settling_time(time, out, rise, fall, BAND, target, EXPECTED_BAND) * 1e6)
             except NotSettled:
                 found["t_wake_us"].append(float("nan"))
-            final = transient.average(time, out, fall - 0.1e-6, fall)
-            found["overshoot_mv"].append((transient.maximum(time, out, rise, fall) - final) * 1e3)
+            final = settled_final(time, out, fall, target)
+            found["overshoot_mv"].append(peak_above(time, out, rise, fall, final) if final is not None else float("nan"))
             low, high = (transient.crossings(time, out, share * target, "rise") for share in (0.1, 0.9))
             low, high = [moment for moment in low if moment > rise], [moment for moment in high if moment > rise]
             slew = 0.8 * target / (high[0] - low[0]) * 1e-6 if low and high else float("nan")
@@ -55,7 +85,7 @@ def figures(chosen):
             before = pulses[index - 1][1] + DROOP_DELAY
             found["hold_droop_mv"].append(abs(transient.value_at(time, out, before) - start) * 1e3)
             if abs(start - target) > WARM_LIMIT:
-                for name in ("warm_dip_mv", "t_wake_warm_us", "warm_peak_mv"):
+                for name in ("warm_dip_mv", "t_wake_warm_us", "warm_peak_mv", "overshoot_mv"):
                     found[name].append(float("nan"))
                 error = float("nan")
             else:
@@ -69,11 +99,15 @@ def figures(chosen):
                 final = transient.average(time, out, fall - 0.1e-6, fall)
                 high, low = transient.maximum(time, out, rise, fall), transient.minimum(time, out, rise, fall)
                 found["warm_peak_mv"].append(max(high - final, final - low) * 1e3)
+
+                # rise above final after the dip
+                found["overshoot_mv"].append(rise_above_final(time, out, rise, fall, target))
         found["error_mv"].append(error)
     return found
 
 
 def main():
+    print(f"overshoot_mv starts, in order: {', '.join(STARTS)}")
     run("burst.raw", "Transient Analysis", figures)
 
 

@@ -32,8 +32,6 @@ FINAL_WINDOW = 0.2e-6
 # degree of margin. Both sides overshoot by 0.6 to 1.6 % at tt, so the band is set above that, at 5 % of the step.
 SETTLE_BAND = 5e-3
 
-# Cc of the model; the output stage also drives it while OUT slews
-MILLER_CAPACITANCE = 2e-12
 RAIL_CAPACITANCE = 10e-12
 
 # Slew currents are read between these shares of a large step, away from its corners.
@@ -133,10 +131,10 @@ def steepest(time, out, window, edge):
     return float(slope.max())
 
 
-def mid_swing(time, out, rail, window, resistance, edge):
+def mid_swing(time, out, rail, window, resistance, capacitance, edge):
     """Slope of OUT across the middle of a large step, and the output stage's current there.
 
-    The current is the rail's, with the divider's at that level and the model's Cc charged at that slope.
+    The current is the rail's, with the divider's at that level and the Miller capacitance charged at that slope.
     """
     start = mean_between(time, out, window[0] - FINAL_WINDOW, window[0])
     stop = mean_between(time, out, window[1] - FINAL_WINDOW, window[1])
@@ -152,7 +150,7 @@ def mid_swing(time, out, rail, window, resistance, edge):
     slope = (high - low) / (moments[1] - moments[0])
     current = mean_between(time, rail, *moments) + 0.5 * (low + high) / resistance
     current = current if edge == "rise" else -current
-    return slope, current + MILLER_CAPACITANCE * slope
+    return slope, current + capacitance * slope
 
 
 def step_response(time, out, window, size):
@@ -167,9 +165,23 @@ def step_response(time, out, window, size):
     return settle, 100 * (peak - final) / (final - before)
 
 
+def miller_capacitance(chosen):
+    """Capacitance into cc_in with OUT at AC ground, from the current of a 1 V source at one frequency."""
+    freq, current = raw.vector(chosen, "frequency").real, raw.vector(chosen, "i(vcc)")
+    if freq.size != 1 or current.size != 1 or not freq[0] > 0:
+        raise MeasureError("the Miller capacitance run must hold exactly one frequency above 0 Hz")
+    capacitance = abs(float(current[0].imag)) / (2 * math.pi * float(freq[0]))
+    if not 0.5e-12 < capacitance < 10e-12:
+        raise MeasureError(f"the Miller capacitance reads {capacitance:.4g} F, far from the drawn MIM units")
+    return capacitance
+
+
 def transistor_parameters():
     """Parameters of the macromodel from the block simulations at this corner."""
     found = {}
+
+    # Miller capacitance, as the core has it at this corner
+    found["miller_capacitance"] = miller_capacitance(simulate("miller.sp", "miller", (), "AC Analysis"))
 
     # gain and GBW, output-stimulated
     chosen = simulate("openloop.sp", "openloop", TRANSISTOR_LEVELS, "AC Analysis")
@@ -183,11 +195,11 @@ def transistor_parameters():
 
     # large-signal figures from the steps bench
     chosen = simulate("steps.sp", "steps", TRANSISTOR_LEVELS, "Transient Analysis")
-    found.update(large_signal(chosen))
+    found.update(large_signal(chosen, found["miller_capacitance"]))
     return found, chosen
 
 
-def large_signal(chosen):
+def large_signal(chosen, capacitance):
     time, out, rail, supply, divider, divider_fb = vectors(chosen, "time", "v(out)", "i(vrail)", "i(vvdd)", "i(vdivider)", "v(divider_fb)")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
@@ -201,8 +213,8 @@ def large_signal(chosen):
     found["divider_resistance"] = resistance
 
     # slew of the large steps
-    found["rise_slew"] = mid_swing(time, out, rail, RISE, resistance, "rise")[0]
-    found["fall_current"] = mid_swing(time, out, rail, FALL, resistance, "fall")[1]
+    found["rise_slew"] = mid_swing(time, out, rail, RISE, resistance, capacitance, "rise")[0]
+    found["fall_current"] = mid_swing(time, out, rail, FALL, resistance, capacitance, "fall")[1]
     found["stage1_slew"] = steepest(time, out, FALL, "fall")
 
     # swing limits
@@ -227,7 +239,7 @@ def large_signal(chosen):
     found["quiescent_current"] = settled - output / resistance
 
     # rising slew from 0 V after EN rises, where the second stage is off
-    found["wake_slew"], found["rise_current"] = mid_swing(time, out, rail, (ENABLE_RISE, SMALL_STEP[0]), resistance, "rise")
+    found["wake_slew"], found["rise_current"] = mid_swing(time, out, rail, (ENABLE_RISE, SMALL_STEP[0]), resistance, capacitance, "rise")
 
     # 0.1 V step
     found["settle"], found["overshoot_pct"] = step_response(time, out, SMALL_STEP, SMALL_STEP_SIZE)
@@ -239,7 +251,7 @@ def model_params(found, second_pole):
              "quiescent_current", "divider_resistance", "off_conductance")
     params = {name: found[name] for name in names}
     params["second_pole"] = second_pole
-    params["miller_capacitance"] = MILLER_CAPACITANCE
+    params["miller_capacitance"] = found["miller_capacitance"]
 
     # Only the records' supply ramp sets this, from a ramp of the transistors; every other deck holds VDD.
     params["supply_minimum"] = 1.2
@@ -280,6 +292,7 @@ def print_parameters(found, pole, fitted):
     report("model_pm_deg", fitted["pm_deg"])
     report("crossover_mhz", found["crossover_mhz"])
     report("model_crossover_mhz", fitted["crossover_mhz"])
+    report("miller_pf", found["miller_capacitance"] * 1e12)
     report("stage1_slew_v_per_us", found["stage1_slew"] / 1e6)
     report("rise_current_ua", found["rise_current"] * 1e6)
     report("fall_current_ua", found["fall_current"] * 1e6)
@@ -302,7 +315,7 @@ def parameters():
 def steps_main():
     found, params, _ = parameters()
     chosen = simulate("steps.sp", "model_steps", MODEL_LEVELS, "Transient Analysis", params)
-    modelled = large_signal(chosen)
+    modelled = large_signal(chosen, params["miller_capacitance"])
 
     # 0.1 V step, both sides
     report("settle_ns", found["settle"] * 1e9)

@@ -1,6 +1,7 @@
 """Bias start-up after power-up, after EN rises and after a supply dip."""
 
 from measure import MeasureError, NotSettled, transient
+from measure.benches.burst import GAIN, rise_above_final
 from measure.benches.common import run, vectors
 
 # Every PMOS of the core is a pbias unit, so its supply current is a fixed multiple of the bias current.
@@ -9,8 +10,9 @@ DESIGN_CURRENT = 140e-6
 LEAST_REFERENCE = 0.5 * DESIGN_CURRENT
 SETTLE_SHARE = 0.1
 END_WINDOW = 0.2e-6
-# Extraction flattens the core, so the gate net is xbias_start there and xbias.start in the schematic.
-START_GATES = ("v(xcore.xbias.start)", "v(xcore.xbias_start)")
+# The start net is a port of the core's bias and clamp, so it has this name in the schematic and the extraction.
+START_GATE = "v(xcore.start)"
+STARTS = ("power-up with EN high", "EN rising after the supply", "supply dip with EN high")
 
 
 def starts(time, supply, enable):
@@ -29,14 +31,28 @@ def starts(time, supply, enable):
     return [(rises[0], enable_falls[0]), (later[0], dips[0]), (rises[1], float(time[-1]))]
 
 
+def out_windows(time, supply, enable):
+    """(start, end) over which OUT is watched in each start: from the run's beginning, from EN rising, and from the supply's return."""
+    (_, first_end), (later, second_end), (_, third_end) = starts(time, supply, enable)
+
+    # Begin at the dip's bottom, so that a kick while the supply falls is not counted.
+    level = float(supply.max())
+    dip = transient.crossings(time, supply, 0.999 * level, "fall")[0]
+    low = transient.minimum(time, supply, dip, third_end)
+    back = [moment for moment in transient.crossings(time, supply, low + 0.1 * (level - low), "rise") if moment > dip]
+    if not back:
+        raise MeasureError("the supply does not return after its dip")
+    return [(float(time[0]), first_end), (later, second_end), (back[0], third_end)]
+
+
 def figures(chosen):
-    time, enable, supply, forced, started = vectors(chosen, "time", "v(en)", "v(vdd)", "iforced", "i(vcore_op)")
-    present = [name for name in START_GATES if name in chosen.vectors]
-    if len(present) != 1:
-        raise MeasureError(f"expected one of {', '.join(START_GATES)} in the plot")
-    gate = chosen.vectors[present[0]]
+    time, enable, supply, forced, started, out, vref = vectors(chosen, "time", "v(en)", "v(vdd)", "iforced", "i(vcore_op)",
+                                                               "v(out)", "v(vref)")
+    if START_GATE not in chosen.vectors:
+        raise MeasureError(f"expected {START_GATE} in the plot")
+    gate = chosen.vectors[START_GATE]
     reference = -transient.average(time, forced, float(time[0]), float(time[-1]))
-    found = {"icore_ua": [reference * 1e6], "iref_ratio": [], "t_start_us": [], "start_gate_mv": []}
+    found = {"icore_ua": [reference * 1e6], "iref_ratio": [], "t_start_us": [], "start_gate_mv": [], "overshoot_mv": []}
     for trigger, end in starts(time, supply, enable):
         current = -transient.average(time, started, end - END_WINDOW, end)
         ratio = current / reference if reference >= LEAST_REFERENCE else float("nan")
@@ -52,10 +68,16 @@ def figures(chosen):
 
         # injection gate once started
         found["start_gate_mv"].append(transient.average(time, gate, end - END_WINDOW, end) * 1e3)
+
+    # overshoot of OUT
+    for start, end in out_windows(time, supply, enable):
+        target = GAIN * transient.value_at(time, vref, end)
+        found["overshoot_mv"].append(rise_above_final(time, out, start, end, target))
     return found
 
 
 def main():
+    print(f"overshoot_mv starts, in order: {', '.join(STARTS)}")
     run("startup.raw", "Transient Analysis", figures)
 
 

@@ -6,7 +6,10 @@ Hulra is a duty-cycled reference buffer on SKY130. It takes a 0.6 V reference (V
 
 The core is a two-stage Miller OTA with a PMOS input pair (pfet_01v8_lvt), an NMOS common-source second stage with
 a PMOS current-source load, a nulling resistor in series with the Miller capacitor, and a beta-multiplier bias.
-While EN is low, a switch cuts the Miller capacitor from the first stage so that it keeps its operating charge, the
+A start clamp (hulra_clamp) keeps vo1 within about 0.12 V of a replica of the second stage's gate voltage for a
+short timed window after EN rises or the bias re-arms, so a start from a discharged rail does not wind up the
+first stage and overshoot. Its supply is switched off outside the window. Hulra holds OUT within 2 mV over its
+load range, 30 uA sourced to 100 uA sunk. While EN is low, a switch cuts the Miller capacitor from the first stage so that it keeps its operating charge, the
 bias and both stages are off, and the divider is opened so that OUT is high impedance and the rail keeps its charge.
 
 ```
@@ -103,9 +106,13 @@ Two commands on a fresh machine of this kind (ngspice 45, OpenVAF, the SKY130 PD
 | What | Command |
 |---|---|
 | set up and run the main job, the burst bench at tt | `make setup burst` |
-| draw the core (build/gds/hulra_core.gds) | `make layout` |
+| run the measurement, model and layout tests | `make test` |
+| redraw the core (build/gds/hulra_core.gds) | `make layout` |
 | compile the macromodel (build/model/hulra.osdi) | `make model` |
-| run the measurement, model and layout tests (after `make layout`) | `make test` |
+
+Every target that simulates or tests draws the core and compiles the macromodel first, whenever either is missing
+or older than its source, so the first two commands are all that a fresh clone needs. `make layout` always
+redraws.
 
 `make bench BENCH=loop CORNER=ss_cold` runs any other bench at one corner, and `make signoff` runs the whole
 sign-off of both configurations. `make layout-png` redraws the layout picture in doc/img/ from the GDS.
@@ -117,9 +124,12 @@ picture of EN and OUT to build/burst_tt.png and printing where.
 The sign-off command `signoff` is a required tool. It runs the benches in `benches/` at every corner and holds each
 figure to the limits of `signoff/hulra.limits.toml`, a copy of the locked limits that `signoff/hulra.toml`
 includes. `signoff/hulra_core.toml` checks the drawn core (DRC, LVS and its phase margin on the extracted netlist)
-against `signoff/hulra_core.limits.toml`, and hulra.toml simulates the extracted core in every bench. The GDS and the compiled model are
-never committed, so run `make layout` and `make model` before either. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item is listed in `signoff/pending`.
+against `signoff/hulra_core.limits.toml`, and hulra.toml simulates the extracted core in every bench. The GDS and
+the compiled model are never committed. `make signoff` builds both first, and if you call `signoff run` yourself,
+run `make layout` and `make model` before it. The last line of a run is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. `make lock` copies the
+locked limits into signoff/, including those of hulra_div, hulra_pd and hulra_amp, which no configuration includes
+yet.
 
 Hulra has no clocked logic. EN is sequenced by transistor-level gates in hulra_pd, which the burst, startup and
 powerdown benches simulate with the rest of the circuit, so no synthesis, OpenROAD flow, Icarus reset test or
@@ -129,7 +139,7 @@ memory pattern test applies, and none is run.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block (hulra_ota, hulra_bias, hulra_div, hulra_pd) and the levels above (hulra_core, hulra_amp, hulra) |
+| spice/ | one hand-written subcircuit a block (hulra_ota, hulra_bias, hulra_clamp, hulra_div, hulra_pd) and the levels above (hulra_core, hulra_amp, hulra) |
 | layout/ | the klayout.db script that draws hulra_core, and the script that renders it to doc/img/hulra_core_layout.png |
 | benches/ | plain ngspice decks, one a bench |
 | measure/ | the Python measurement code that reads each bench's raw file and prints its figures, and the model and record command benches |
