@@ -112,8 +112,8 @@ Layout of the core
 ------------------
 
 The failures below were met while layout/hulra_core.py was brought to a clean ``signoff run signoff/hulra_core.toml
---only drc,lvs``. The drawn core measures 88.38 by 142.68 um (12610 um2) and carries 723 fF of extracted wiring
-(figure hulra_core.wiring_fF of ``signoff run signoff/hulra_core.toml`` in a clean clone).
+--only drc,lvs``. The first drawn core measured 88.38 by 142.68 um. The repaired core, with the start clamp, the
+8-unit tail, the wider m6 and two MIM units for Cc, measures 105.95 by 173.86 um.
 
 Resistor implant spacing
    Each res_high_po strip had its own rpm, and at a 2.41 um strip pitch the rpm shapes were 0.6 um apart (rpm.2
@@ -151,13 +151,27 @@ Dummies on their own islands
    kit's stress model. Magic writes no sa or sb, so no simulation saw it. Every matched group now keeps its
    dummies on its own diffusion, and ``tests/test_layout.py`` reads sa and sb for each finger from the GDS and
    holds each device's mean of 1/(sa + L/2) + 1/(sb + L/2) within 0.1 per um across its group. The mirror load
-   gives 0.158 and 0.203, the pair and the bias NMOS are equal, and the pbias units spread by 0.065 per um. The
-   planted ``tests/cases/dummy_island.patch`` moves one mirror dummy back to its own island, which takes m3 to
-   0.353 per um, and the test refuses it.
+   gives 0.098 and 0.151, the pair and the bias NMOS are equal, and the pbias units spread by 0.065 per um. The
+   planted ``tests/cases/dummy_island.patch`` moves one mirror dummy back to its own island, which spreads the
+   mirror to 0.112 and 0.239 per um, and the test refuses it.
 
 Dummies dropped by LVS
    A dummy with its gate on a rail and both sides on a signal net (d1) failed LVS. A dummy is now drawn with its
-   gate, source and drain on one net (vdd, vss, cs, d1, nbias, source or lift), which LVS drops.
+   gate, source and drain on one net (vdd, vss, cs, nbias, source or lift), which LVS drops.
+
+Supply rejection lost in the wiring
+   The first drawing of the repaired core gave psrr_1meg 3.3 dB (ss_cold) and 3.8 dB (ff_hot) below the
+   schematic. With every wiring capacitor inside the core deleted from a copy of the extracted netlist, the
+   figure came back to the schematic's, so the loss was wiring capacitance. Deleting chosen capacitors from such
+   copies ranked the causes, and four changes were made. The mirror load is now A A B B B B A A, each half two
+   5 um fingers on a shared drain, between vss dummies, since dummies tied to d1 loaded the mirror pole. Drain
+   columns beside the pbias gates are contacted only at the end where their metal leaves, which took pbias to out
+   from 5.5 to 1.2 fF; the added diffusion resistance is in series with current sources of 5 uA a unit. The
+   clamp's window switch ends the pbias row, so its floating drain runs little wire. N-wells tied to vdd lie
+   under the pbias track and bus and their shields. psrr_1meg is now 67.0, 57.3 and 66.5 dB extracted against
+   68.8, 58.9 and 67.9 dB on the schematic (``signoff sim signoff/hulra.toml openloop --corner tt,ss_cold,ff_hot``,
+   ``--out build/sim/layout3_openloop`` and, with ``--schematic``, ``build/sim/layout2_openloop_schematic``),
+   within 2 dB at every corner, with 0.24 dB to spare at tt.
 
 Clamp replica at a diffusion end
    The pbias row has 35 units, so not every unit can share a drain with a neighbour. The clamp replica xrefp ends
@@ -166,6 +180,20 @@ Clamp replica at a diffusion end
 Bias NMOS on three diffusions
    xm1 and xm2 share no net, so the B B A B B row is three diffusions with equal edge distances for every finger,
    and the gap before xm1 is widened so that its gate sits on the centroid of xm2.
+
+Latch node slowed by its wiring
+   On the first drawing of the repaired core the warm start rose 63.5, 54.8 and 66.5 mV on the extracted core
+   against 30.8, 27.9 and 28.9 mV on the schematic, and woke 70 ns slower at tt. Deleting groups of wiring
+   capacitors from a copy of the extracted netlist and rerunning the warm start at tt traced it to ready, the
+   node of the bias start-up latch, which carried 46 fF of wiring beside its own 8 fF MIM. Without those
+   capacitors the rise was 28.3 mV, and without every wiring capacitor 25.1 mV. The slower latch keeps the
+   start-up injection on longer, so pbias overshoots and m7 lifts OUT after the dip. A weaker injection device
+   (L = 4 or 8 um rather than 2) cut the rise to 37 and 8 mV but slowed every wake-up to 0.34 and 0.41 us at tt,
+   so it was not taken. The latch devices now sit together beside the detector units, ready joins its short
+   tracks with one strap, and its capacitor and the timer's sit between the PMOS and NMOS rows. ready carries
+   12.2 fF, and the warm start rises 38.5, 37.0 and 34.3 mV (``signoff sim signoff/hulra.toml burst --corner
+   tt,ss_cold,ff_hot --out build/sim/layout3_burst``), which stays listed in signoff/pending. A fit through the
+   three points puts 30 mV near 3 to 4 fF on ready.
 
 Out-to-ccm fringe counted twice
    Magic extracts 122 fF from out to ccm beside the two MIM devices. Its met4-over-met3 coefficients (84.03 aF/um2
@@ -362,6 +390,13 @@ Load range
    the wider m6, vo1 stays low enough across the range that the switch keeps its overdrive, and the margins at
    the two ends are 67.2 and 80.7, 64.0 and 95.5, 65.5 and 73.6 degrees on the schematic. The planted fault
    weak_compensation_switch keeps this case.
+
+Planted fault near its limit
+   With the repaired loop, bypassing the nulling resistor (the planted fault bypass_nulling_resistor) left the
+   unloaded phase margin at 58.3, 63.1 and 54.5 degrees on the extracted core, so phase_margin caught it at ff_hot
+   only, by 0.5 degrees. At the ends of the load range the same fault gives 53.1, 49.9 and 51.9 degrees, so the
+   fault is now judged by load_phase_margin, which it fails at every corner (``signoff sim signoff/hulra.toml loop
+   load`` in a patched copy, folder not kept).
 
 Observations
 ------------

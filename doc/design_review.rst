@@ -32,7 +32,7 @@ ff_hot unless noted.
      - hulra_amp brings FB and INN out separately and hulra ties them. The loop bench breaks the loop there, at a
        gate, with voltage and current injection in two copies of the circuit.
      - loop bench (phase_margin); ``tests/test_ac.py`` recovers a known two-pole loop; the planted fault
-       ``bypass_nulling_resistor`` fails phase_margin
+       ``bypass_nulling_resistor`` fails load_phase_margin
    * - DR3
      - moderate
      - A dead bias passes iref_ratio (leakage over leakage is near 1), and OUT stuck at 0 V passes "within 2 mV of
@@ -46,7 +46,8 @@ ff_hot unless noted.
      - A mirror sized for a 0.6 mV offset share needs 0.5 V of overdrive, which lifts VGS3 above the pair's common
        source at ff_hot and takes the pair out of saturation.
      - m3 and m4 (2 x 4/4) run at the current density of m6 (4 x 9/2), 5 uA a square, so VGS3 equals VGS6 and the
-       systematic offset cancels. The pair keeps 200 um2 a side.
+       systematic offset cancels. The pair keeps 200 um2 a side. Both were resized in the third round (R4-2), to
+       2 x 10/4 and ten 6.75/1.5 fingers.
      - output_error (30 samples a corner); the accuracy bench prints pair_margin_mv and tail_margin_mv
    * - DR5
      - moderate
@@ -208,14 +209,18 @@ and ff_hot. R4-6 to R4-10 and R4-15 to R4-17 concern the macromodel and the bloc
      - serious
      - The dummies of the mirror load and the bias NMOS were separate islands, so their end fingers saw other
        stress than the inner ones, and the GDS test accepted it.
-     - Every matched group keeps its dummies on its own diffusion.
+     - Every matched group keeps its dummies on its own diffusion. The mirror load is A A B B B B A A in 5 um
+       fingers between vss dummies, and the bias NMOS is B B A B B on three diffusions with equal edge distances.
      - ``tests/test_layout.py`` compares each device's mean stress term 1/(sa + L/2) + 1/(sb + L/2) within 0.1 per
        um across each group, and refuses the planted case ``tests/cases/dummy_island.patch``
    * - R4-5
      - serious
      - pbias ran beside nbias, vss and out, and psrr_1meg fell from 63 to 54.5 dB at tt.
-     - pbias runs between vdd shields and nbias between vss shields, away from out, with the pbias bus next to vdd.
-     - psrr_1meg, extracted against schematic within 2 dB at every corner
+     - pbias runs between vdd shields and nbias between vss shields, away from out, with the pbias bus next to vdd
+       and vdd n-wells under both. Drains beside pbias gates are contacted at one end only, and the mirror's dummies
+       are tied to vss. psrr_1meg is 67.0, 57.3 and 66.5 dB extracted against 68.8, 58.9 and 67.9 dB on the
+       schematic.
+     - psrr_1meg, extracted against schematic within 2 dB at every corner (openloop bench, both netlists)
    * - R4-11
      - minor
      - The shortest EN pulse and the supply current at every corner are not published, 85 fF of fringe from out to

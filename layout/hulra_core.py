@@ -26,8 +26,13 @@ PAIR = [
 
 # met3 buses right of the rows, left to right
 # pbias sits between two vdd buses and nbias between two vss buses, both far from out.
-BUSES = ["vdd", "pbias", "vdd", "vss", "nbias", "vss", "supply", "vss", "source", "start", "ready", "ready_b", "hold",
-         "hold_b", "lift", "ref", "timer", "open", "closed", "cs", "d1", "vo1", "inn", "inp", "cc_in", "out"]
+BUSES = ["vdd", "pbias", "vdd", "vss", "nbias", "vss", "supply", "vss", "source", "start", "ready_b", "hold", "hold_b",
+         "lift", "ref", "open", "closed", "cs", "d1", "vo1", "inn", "inp", "cc_in", "out"]
+
+# latch and timer nodes stay off the buses
+# Their tracks join on a short met3 strap over the rows, beside their own capacitor. Wiring
+# on ready slows the start-up latch, which holds the injection on and lifts pbias.
+LOCAL = ["ready", "timer"]
 
 # supply and output tracks are wide enough for two vias at every join
 WIDE = {"vdd", "vss", "out"}
@@ -215,6 +220,18 @@ def tap_strip(x0, x1, y, kind, net, side, ties):
     return [(net, cx, y + 0.205 - side * 0.145, side) for cx in ties]
 
 
+# Tie an n-well to the vdd met2 wire above it with a short n-tap
+def well_tie(x, y):
+    rect("tap", x - 0.38, y - 0.205, x + 0.38, y + 0.205)
+    rect("nsdm", x - 0.505, y - 0.33, x + 0.505, y + 0.33)
+    for cx in (x - 0.17, x + 0.17):
+        square("licon", cx, y, 0.17)
+    rect("li", x - 0.335, y - 0.085, x + 0.335, y + 0.085)
+    square("mcon", x, y, 0.17)
+    rect("met1", x - 0.2, y - 0.32, x + 0.2, y + 0.32)
+    vias("via1", x, y, "vdd")
+
+
 # Draw a tap ring with li and met1 all round
 def ring(x0, y0, x1, y1, kind):
     implant = "nsdm" if kind == "n" else "psdm"
@@ -261,23 +278,25 @@ def mim(x, y, size, pitch):
 
 
 # Draw the pbias units in the vdd n-well with the start-up and clamp PMOS beside them
-# Units pair up on shared drains as (drain, pairs), tail units in the middle. The clamp
-# replica xrefp has no partner, so its drain ends the diffusion under six dummies tied to
-# it; fewer leave its edge stress more than 0.1 per um from the tail's.
+# Units pair up on shared drains as (drain, pairs), tail units in the middle. The detector
+# pair ends the units next to the latch logic, to keep ready short, and the bias mirror pair
+# at the other end gets six dummies. The clamp replica xrefp has no partner, so its drain
+# ends the diffusion under six dummies tied to it; fewer leave its edge stress more than
+# 0.1 per um from the tail's.
 # Drains are contacted only at their far end from the gate contacts, because li and met1
 # along the whole finger coupled pbias to out and cs and cost about 0.5 dB of psrr_1meg.
 # The few um of diffusion left in series are harmless in a current source's drain. The
 # window switch ends the row, so its floating supply drain runs little wire over the well.
 def pmos_rows():
-    units = [("out", 5), ("ready", 1), ("cs", 2), ("pbias", 1), ("cs", 2), ("nbias", 1), ("out", 5)]
-    gates, columns = ["vdd"] * 2, ["vdd"] * 3
+    units = [("nbias", 1), ("out", 5), ("cs", 2), ("pbias", 1), ("cs", 2), ("out", 5), ("ready", 1)]
+    gates, columns = ["vdd"] * 6, ["vdd"] * 7
     for drain, pairs in units:
         gates += ["pbias"] * 2 * pairs
         columns += [drain, "vdd"] * pairs
     gates += ["pbias"] + ["lift"] * 6
     columns += ["lift"] * 7
-    below = Channel(0.71, ["vdd", "out", "cs", "lift", "ready_b", "start", "open", "timer", "closed", "ready", "vss",
-                           "supply", "vss", "nbias", "vss", "vdd", "pbias", "vdd"])
+    below = Channel(0.71, ["vdd", "out", "cs", "lift", "ready_b", "start", "open", "closed", "vss", "supply", "vss",
+                           "nbias", "vss", "vdd", "pbias", "vdd", "ready", "timer"])
     y = below.top + 0.5
     terminals, right = row(0.0, y, True, [
         ("p", 5, 1, gates, columns),
@@ -293,7 +312,7 @@ def pmos_rows():
 
     # a second n-tap over the gates keeps every P-diffusion within latch-up reach; it is
     # tied only between the wide units' gates, where the stubs have room
-    above = Channel(y + 6.9, ["vdd", "pbias", "vdd", "lift", "ready", "hold", "hold_b", "closed", "timer", "open"])
+    above = Channel(y + 6.9, ["vdd", "pbias", "vdd", "hold", "ready", "hold_b", "lift", "closed", "timer", "open"])
     units_end = len(gates) + len(columns) * 0.29
     ties = [x for x in ties if x < units_end]
     connect(tap_strip(-0.5, right + 0.5, y + 5.9, "n", "vdd", 1, ties), above, 1)
@@ -302,24 +321,28 @@ def pmos_rows():
     rect("nwell", -0.8, -0.3, right + 0.8, above.y[2] + 0.6)
     connect(terminals, below, -1)
     connect(terminals, above, 1)
-    return [below, above], right
+    drains = {net: x for net, x, _, side in terminals if net in LOCAL and side < 0}
+    return [below, above], right, drains
 
 
 # Draw the NMOS rows inside a vss ring: the start-up and clamp logic, the bias, then the
 # mirror load beside the second stage and the clamp's replica
 def nmos_rows(bottom):
-    below = Channel(bottom + 0.8, ["vdd", "ready_b", "hold", "ready", "start", "open", "timer"])
+    below = Channel(bottom + 0.8, ["vdd", "ready_b", "hold", "start", "open", "timer", "ready"])
     y = below.top + 0.8
-    startup, startup_end = row(0.0, y, False, [
-        ("n", 0.42, 8, ["ready_b"] * 2 + ["vdd"] * 5, ["vss", None, "ready", None, None, None, None, "vss"]),
+
+    # the re-arm chain, latch logic and keeper meet on their ready columns, under the detector
+    startup, startup_end = row(4.0, y, False, [
+        ("n", 0.42, 8, ["vdd"] * 5, ["vss", None, None, None, None, "ready"]),
         ("n", 0.42, 0.15, ["hold", "ready", "hold", "ready"], ["ready", "vss", "start", "vss", "ready_b"]),
+        ("n", 0.42, 8, ["ready_b"] * 2, ["ready", None, "vss"]),
         ("n", 1, 0.15, ["hold"], ["vss", "nbias"]),
         ("n", 0.42, 2, ["start"], ["vss", "pbias"]),
         ("n", 0.42, 0.15, ["hold", "hold", "start", "open"], ["lift", "vss", "timer", "vss", "closed"]),
         ("n", 0.42, 1, ["timer"], ["vss", "open"]),
     ])
     connect(startup, below, -1)
-    middle = Channel(y + 1 + 0.5, ["ready", "start", "ready_b", "lift", "timer", "closed", "open", "vss", "nbias",
+    middle = Channel(y + 1 + 0.5, ["ready", "timer", "start", "ready_b", "lift", "closed", "open", "vss", "nbias",
                                    "vss", "vdd", "pbias", "vdd", "vss", "nbias", "vss", "source"])
     connect(startup, middle, 1)
 
@@ -333,7 +356,7 @@ def nmos_rows(bottom):
         xm2 + (0.7 + 2.29,),
         ("n", 4, 2, ["vss", "nbias", "nbias", "nbias"], ["vss", "vss", "nbias", "nbias", "nbias"]),
         xm2,
-    ])
+    ], short={"pbias"})
     ties = [x for net, x, _, side in bias if net == "vss" and side < 0]
     connect(bias, middle, -1)
     gates = Channel(y + 4 + 0.8, ["source", "vss", "nbias", "vss", "d1", "vo1", "ref", "lift"])
@@ -366,15 +389,7 @@ def nmos_rows(bottom):
     track = middle.nets.index("pbias")
     low = middle.span[track][0] - 0.6
     rect("nwell", low, middle.y[track - 1] - 0.6, right + 0.6, middle.y[track + 1] + 0.6)
-    x, y_tie = right, middle.y[track - 1]
-    rect("tap", x - 0.38, y_tie - 0.205, x + 0.38, y_tie + 0.205)
-    rect("nsdm", x - 0.505, y_tie - 0.33, x + 0.505, y_tie + 0.33)
-    for cx in (x - 0.17, x + 0.17):
-        square("licon", cx, y_tie, 0.17)
-    rect("li", x - 0.335, y_tie - 0.085, x + 0.335, y_tie + 0.085)
-    square("mcon", x, y_tie, 0.17)
-    rect("met1", x - 0.2, y_tie - 0.32, x + 0.2, y_tie + 0.32)
-    vias("via1", x, y_tie, "vdd")
+    well_tie(right, middle.y[track - 1])
     ties = [x for net, x, _, side in mirror if net == "vss" and side > 0]
     connect(tap_strip(-0.3, right + 1.0, y + 7.25, "p", "vss", 1, ties), drains, 1)
     ring(-1.2, bottom, right + 1.2, drains.top + 0.8, "p")
@@ -480,21 +495,16 @@ def passives():
     via_stack(strips[1][0], tails[1], 1, 4)
     rect("met4", units[1] + size - 1.0, tails[1] - 0.3, strips[1][0], tails[1] + 0.3)
 
-    # latch capacitors, top plate first: ready to vss and vdd to ready_b; then the timer
-    # capacitor, timer to vss
-    x = high + 3.0
-    for y, side, top_net, bottom_net in ((resistor_top - 12, 2.0, "ready", "vss"),
-                                         (resistor_top - 20, 2.0, "vdd", "ready_b"),
-                                         (resistor_top - 34, 4.0, "timer", "vss")):
-        mim(x, y, side, 0.4 if side < 3 else 0.8)
-        rect("met3", x + side + 0.2, y - 0.4, x + side + 1.4, y + 0.8)
-        vias("via2", x + side + 0.9, y + 0.2, bottom_net)
-        wires.append((bottom_net, y + 0.2, x + side + 0.9))
-        centre = x + side / 2
-        rect("met4", centre - 0.3, y + side - 0.2, centre + 0.3, y + side + 3.0)
-        via_stack(centre, y + side + 2.7, 2, 4, top_net in WIDE)
-        wires.append((top_net, y + side + 2.7, centre))
-    return wires, x + 4.0 + 1.4
+    # latch capacitor from vdd to ready_b, top plate first
+    x, y = high + 3.0, resistor_top - 20
+    mim(x, y, 2.0, 0.4)
+    rect("met3", x + 2.2, y - 0.4, x + 3.4, y + 0.8)
+    vias("via2", x + 2.9, y + 0.2, "ready_b")
+    wires.append(("ready_b", y + 0.2, x + 2.9))
+    rect("met4", x + 0.7, y + 1.8, x + 1.3, y + 5.0)
+    via_stack(x + 1.0, y + 4.7, 2, 4, True)
+    wires.append(("vdd", y + 4.7, x + 1.0))
+    return wires, x + 5.4
 
 
 # Run the tracks and wires to the buses, and label the ports on the buses
@@ -504,7 +514,8 @@ def buses(channels, wires, spine):
         places.setdefault(net, []).append(i)
     for channel in channels:
         for i, (low, high) in channel.span.items():
-            wires.append((channel.nets[i], channel.y[i], low, high))
+            if channel.nets[i] not in LOCAL:
+                wires.append((channel.nets[i], channel.y[i], low, high))
     reach = {}
     for net, y, low, *rest in wires:
         high = rest[0] if rest else low
@@ -521,6 +532,13 @@ def buses(channels, wires, spine):
             for j in (i - 1, i + 1):
                 assert BUSES[j] == SHIELDS[net], f"{net} bus without its {SHIELDS[net]} shield"
                 reach[j] = reach.get(j, []) + [min(reach[i]), max(reach[i])]
+    # lay a vdd n-well under the pbias bus and its shields, tied where a vdd wire meets them
+    i = BUSES.index("pbias")
+    low, high = min(reach[i]), max(reach[i])
+    rect("nwell", spine + i - 1.6, low - 1.0, spine + i + 1.6, high + 1.0)
+    ties = [y for net, y, *_ in wires if net == "vdd" and low <= y <= high]
+    well_tie(spine + i - 1, ties[0])
+
     for i, ys in reach.items():
         x = spine + i
         rect("met3", x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
@@ -529,6 +547,37 @@ def buses(channels, wires, spine):
             text = db.Text(net, db.Trans(db.Point(nm(x), nm(max(ys)))))
             text.halign = db.HAlign.HAlignRight if i % 2 else db.HAlign.HAlignLeft
             top.shapes(layout.layer(*LABEL)).insert(text)
+
+
+# Join the tracks of a local net with a met3 strap at x
+def strap(channels, net, x):
+    ys = []
+    for channel in channels:
+        for i, name in enumerate(channel.nets):
+            if name != net or i not in channel.span:
+                continue
+            low, high = channel.span[i]
+            y = channel.y[i]
+            rect("met2", min(low, x) - 0.2, y - 0.15, max(high, x) + 0.2, y + 0.15)
+            square("via2", x, y, 0.2)
+            ys.append(y)
+    rect("met3", x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
+
+
+# Draw the latch and timer capacitors between the PMOS and NMOS rows, left of the ready strap
+# Both sit above the n-well and clear of every met2 track, and their bottom plates tie to
+# the vss ring just above them. Their top plates reach the straps on met4.
+def local_capacitors(low, ring_y, ready_x, timer_x):
+    for left, side, net_x, join_y in ((ready_x - 3.8, 2.0, ready_x, low + 1.0),
+                                      (ready_x - 9.6, 4.0, timer_x, low + 3.5)):
+        mim(left, low, side, 0.4 if side < 3 else 0.8)
+        centre = left + side / 2
+        rect("met3", centre - 0.3, low + side, centre + 0.3, ring_y + 0.3)
+        square("via2", centre, ring_y, 0.2)
+        rect("met2", centre - 0.3, ring_y - 0.3, centre + 0.3, ring_y + 0.3)
+        square("via1", centre, ring_y, 0.15)
+        rect("met4", centre, join_y - 0.3, net_x + 0.3, join_y + 0.3)
+        square("via3", net_x, join_y, 0.2)
 
 
 # Tie a ring to the tracks of its net that cross its right side
@@ -540,14 +589,21 @@ def tie_ring(channels, x, net):
 
 
 def build():
-    pmos_channels, pmos_end = pmos_rows()
-    nmos_channels, nmos_end, nmos_top = nmos_rows(pmos_channels[-1].top + 0.8)
+    pmos_channels, pmos_end, drains = pmos_rows()
+    ring_y = pmos_channels[-1].top + 1.4
+    nmos_channels, nmos_end, nmos_top = nmos_rows(ring_y)
     pair_channels, pair_ring, pair_tie = input_pair(nmos_top + 2.5, nmos_end / 2)
     channels = pmos_channels + nmos_channels + pair_channels
     for channel in channels:
         channel.shield()
     tie_ring(nmos_channels, nmos_end + 1.2, "vss")
     tie_ring(pair_channels, pair_ring, "cs")
+
+    # join the latch and timer nodes locally, at the detector and timer current-source drains
+    local = pmos_channels + nmos_channels
+    for net in LOCAL:
+        strap(local, net, drains[net])
+    local_capacitors(pmos_channels[-1].y[2] + 0.8, ring_y, drains["ready"], drains["timer"])
     wires, passives_end = passives()
     buses(channels, wires + [pair_tie], max(pmos_end, nmos_end, passives_end) + 4.0)
 

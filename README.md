@@ -36,7 +36,7 @@ bias and both stages are off, and the divider is opened so that OUT is high impe
 
 ## Results
 
-The core (hulra_ota with hulra_bias) is drawn, and every row is simulated twice at the three corners of the
+The core (hulra_ota with hulra_bias and hulra_clamp) is drawn, and every row is simulated twice at the three corners of the
 specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
 1.98 V, 85 C, low resistors and capacitors). The schematic columns come from `signoff sim signoff/hulra.toml burst
 openloop loop accuracy supply powerdown startup -j 4 --schematic --out build/sim/schematic`, with kit devices,
