@@ -36,64 +36,79 @@ bias and both stages are off, and the divider is opened so that OUT is high impe
 
 ## Results
 
-The core (hulra_ota with hulra_bias and hulra_clamp) is drawn, and every row is simulated twice at the three corners of the
-specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
-1.98 V, 85 C, low resistors and capacitors). The schematic columns come from `signoff sim signoff/hulra.toml burst
-openloop loop accuracy supply powerdown startup -j 4 --schematic --out build/sim/schematic`, with kit devices,
-junction areas and the estimated loads of the routes between blocks. vo1 and OUT carry no estimated load there,
-since the drawn core now holds most of their wiring, so the schematic columns read those two nets light. The
-extracted columns come from the same command without `--schematic`
-(`--out build/sim/extracted`), which simulates the core as Magic extracted it from the layout, with its wiring
-capacitance, and hulra_div and hulra_pd as schematics. Both were run on 2026-12-25 with signoff 1.6c, and the
-table was generated from their values by `python3 -m measure.table signoff/hulra.toml
-build/sim/schematic/spec/values.csv --extracted build/sim/extracted/spec/values.csv`. Each cell is the value with
-the least margin at that corner. output_error is mean plus or minus 3 sigma over 30 fixed-seed mismatch samples at
-each corner, and bias_startup_mismatch holds every start of 30 samples at ss_cold and ff_hot.
+The core (hulra_ota with hulra_bias and hulra_clamp) is drawn, and every row is simulated twice at the three
+corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
+ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). The schematic columns come from `signoff sim
+signoff/hulra.toml burst openloop loop accuracy supply powerdown startup load model model_burst -j 2 --schematic
+--out build/sim/schematic`, with kit devices, junction areas and the estimated loads of the routes between blocks.
+vo1 and OUT carry no estimated load there, since the drawn core holds most of their wiring, so the schematic
+columns read those two nets light. The extracted columns come from `signoff run signoff/hulra.toml`, which
+simulates the core as Magic extracted it from the layout, with its wiring capacitance, and hulra_div and hulra_pd
+as schematics. Both were run on 2026-12-25 with signoff 1.6c, and the table was generated from their values by
+`python3 -m measure.table signoff/hulra.toml build/sim/schematic/spec/values.csv --extracted
+build/signoff/hulra/spec/values.csv`. Each cell is the value with the least margin at that corner. output_error
+is mean plus or minus 3 sigma over 30 fixed-seed mismatch samples at each corner, and bias_startup_mismatch holds
+every start of 30 samples at ss_cold and ff_hot.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | Worst corner, extracted |
 |---|---|---|---|---|---|---|---|---|
-| wakeup | at most 1.5 us | 0.3048 | 0.3141 | 0.4586 | 0.4516 | 0.25 | 0.254 | ss_cold |
-| dc_gain | at least 60 dB | 74.34 | 74.35 | 76.49 | 76.49 | 63.62 | 63.63 | ff_hot |
-| phase_margin | at least 55 deg | 70.46 | 69.75 | 79.83 | 79.02 | 63.64 | 63.02 | ff_hot |
-| output_error | at least -15, at most 15 mV | 7.81 | 7.779 | 7.889 | 7.977 | 7.832 | 7.652 | ss_cold |
-| psrr_10k | at least 40 dB | 103.3 | 102.7 | 83.55 | 83.43 | 88.25 | 88.26 | ss_cold |
-| supply_active | at most 200 uA | 141.6 | 141.6 | not run | not run | not run | not run | tt |
-| supply_off | at most 500 nA | not run | not run | not run | not run | 18.07 | 18.02 | ff_hot |
-| model_settling | at least -20, at most 20 % | | -16.65 (model) | | -16.26 (model, printed) | | -8.426 (model, printed) | tt |
-| psrr_1meg (stretch) | at least 25 dB | 62.98 | 54.47 | 57.6 | 51.3 | 64.33 | 56.4 | ss_cold |
-| wakeup_fast (stretch) | at most 0.8 us | 0.3048 | 0.3141 | 0.4586 | 0.4516 | 0.25 | 0.254 | ss_cold |
-| function_tt | at most 15 mV | 0.1236 | 0.1219 | not run | not run | not run | not run | tt |
-| function | at most 15 mV | 0.1236 | 0.1219 | 0.1179 | 0.1197 | 0.05039 | 0.04907 | tt |
-| bias_startup | at least 0.98, at most 1.02 | 1 | 1 | 1 | 1 | 0.9998 | 1 | ss_cold |
-| gain_crosscheck | at least -0.5, at most 0.5 dB | 0.0004855 | 0.0004824 | -0.0007228 | -0.00073 | 0.01506 | 0.01503 | ff_hot |
-| psrr_crosscheck | at least -1, at most 1 dB | 0.8505 | 0.8363 | 0.02243 | 0.02317 | 0.05308 | 0.05906 | tt |
-| hold_droop | at most 20 mV | 4.881 | 5.121 | 4.368 | 4.575 | 5.495 | 5.77 | ff_hot |
-| wakeup_warm | at most 1.5 us | 0.2261 | 0.2273 | 0.2848 | 0.2888 | 0.1709 | 0.2159 | ss_cold |
-| warm_dip | at most 200 mV | 66.6 | 68.88 | 40.54 | 44.9 | 95.63 | 101.1 | ff_hot |
-| bias_startup_mismatch | at least 0.98, at most 1.02 | not run | not run | 1 | 1 | 0.9993 | 0.9992 | ff_hot |
+| wakeup | at most 1.5 us | 0.2421 | 0.2781 | 0.323 | 0.3641 | 0.1891 | 0.2252 | ss_cold |
+| dc_gain | at least 60 dB | 76.1 | 76.22 | 77.11 | 77.17 | 71.92 | 72.06 | ff_hot |
+| phase_margin | at least 55 deg | 73.08 | 72.32 | 78.65 | 77.81 | 68.4 | 67.72 | ff_hot |
+| output_error | at least -15, at most 15 mV | -6.16 | -7.564 | -5.96 | -7.499 | -6.881 | -8.228 | ff_hot |
+| psrr_10k | at least 40 dB | 85.17 | 84.73 | 73.44 | 73.07 | 77 | 76.65 | ss_cold |
+| supply_active | at most 200 uA | 166.1 | 166.1 | not run | not run | not run | not run | tt |
+| supply_off | at most 500 nA | not run | not run | not run | not run | 18.11 | 18.1 | ff_hot |
+| model_settling | at least -20, at most 20 % | 2.491 | 1.795 | not run | not run | not run | not run | tt |
+| psrr_1meg (stretch) | at least 25 dB | 68.83 | 67.04 | 58.87 | 57.31 | 67.88 | 66.49 | ss_cold |
+| wakeup_fast (stretch) | at most 0.8 us | 0.2421 | 0.2781 | 0.323 | 0.3641 | 0.1891 | 0.2252 | ss_cold |
+| function_tt | at most 15 mV | 0.694 | 0.7432 | not run | not run | not run | not run | tt |
+| function | at most 15 mV | 0.694 | 0.7432 | 0.39 | 0.451 | 1.626 | 1.675 | ff_hot |
+| bias_startup | at least 0.98, at most 1.02 | 1 | 1 | 1 | 1 | 1 | 1 | ss_cold |
+| gain_crosscheck | at least -0.5, at most 0.5 dB | -0.003097 | -0.003519 | -0.001183 | -0.001443 | -0.03628 | -0.03845 | ff_hot |
+| psrr_crosscheck | at least -1, at most 1 dB | -0.01043 | -0.0127 | -0.006164 | -0.007428 | -0.03727 | -0.03973 | ff_hot |
+| hold_droop | at most 20 mV | 4.882 | 5.165 | 4.367 | 4.612 | 5.54 | 5.852 | ff_hot |
+| wakeup_warm | at most 1.5 us | 0.2273 | 0.263 | 0.2829 | 0.3461 | 0.1736 | 0.2031 | ss_cold |
+| warm_dip | at most 200 mV | 143.2 | 102.7 | 87.96 | 57.24 | 198.7 | 151.5 | ff_hot |
+| start_overshoot | at most 30 mV | 30.81 | 38.49 | 27.88 | 37.03 | 28.95 | 34.31 | tt |
+| dip_overshoot | at most 30 mV | 243.5 | 185.3 | 233.1 | 238.4 | 144.5 | 147.4 | ss_cold |
+| load_shift | at least -2, at most 2 mV | 0.9147 | 0.9033 | 0.7997 | 0.7946 | 1.474 | 1.453 | ff_hot |
+| load_phase_margin | at least 55 deg | 67.21 | 66.5 | 63.96 | 63.25 | 65.46 | 64.8 | ss_cold |
+| bias_startup_mismatch | at least 0.98, at most 1.02 | not run | not run | 1 | 1 | 0.9996 | 0.9992 | ff_hot |
+| model_wake | at least -20, at most 20 % | -21.74 | -32.67 | not run | not run | not run | not run | tt |
+| model_wake_slew | at least 3.6 V/us | 6.104 | 5.84 | 4.568 | 4.659 | 6.728 | 5.61 | ss_cold |
 
-The rows from gain_crosscheck down are the project's own. model_settling compares the macromodel with the
-extracted core, and its row holds at tt only; its figures, and those of the model's own rows below, come from
-`signoff sim signoff/hulra.toml model model_burst --corner tt,ss_cold,ff_hot -j 4 --out build/sim/model_all` of
-2026-12-25. signoff/pending lists every open item, and is empty now that every row is met.
+The rows from gain_crosscheck down are the project's own. model_settling compares the macromodel with the core,
+and it and model_wake hold at tt only. Three project rows are missed and listed, with their best figures and the
+attempts made, in `signoff/pending`:
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| model_wake (model against the burst bench: cold, cold with the charge held, warm) | at least -20, at most 20 % at tt | -9.13, 9.77, -6.55 | 48.9, 18.6, no warm figure (printed only) | 7.34, 7.52, -19.6 (printed only) |
-| model_wake_slew (the model's rising slew from 0 V) | at least 3.6 V/us | 9.198 | 5.491 | 13.62 |
+- start_overshoot: the warm start (burst 3) rises 34 to 38 mV past its final value after its dip on the extracted
+  core. The starts from 0 V, with and without the Miller charge held, stay under 22 mV.
+- dip_overshoot: the power-up with EN high overshoots by up to 238 mV while the supply passes 1.2 V, below its
+  range, and EN rising after the supply is a warm start, as in burst 3. The start after a supply dip overshoots by
+  under 0.4 mV.
+- model_wake: the model's warm start is 33 % fast on the extracted core, because it lacks the transistors' warm
+  dip. Its cold starts are within 11 %.
+
+The load bench steps OUT's load from 30 uA sourced to 100 uA sunk with EN high, and the kick bench shares a 1 pF
+sampler precharged to 0 V with OUT at rates from 0.1 to 20 MHz and prints the dip, the recovery and the highest
+rate at which OUT keeps 2 mV. No row limits the kick yet, so `signoff run` skips it; run it with `make bench
+BENCH=kick`.
 
 The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions, the electrical characteristics
-with the source of each figure, enable timing, the macromodel and its limits, and the layout.
+with the source of each figure, enable timing, the macromodel and its limits, and the layout. Its figures were
+made before the start clamp and the load range, and its rerun is listed in `signoff/pending`.
 
-The drawn core measures 88.38 by 142.68 um (12610 um2). Its own row, core_phase_margin (at least 55 degrees, the
-core alone in the gain-1.5 loop with cc_in tied to vo1), gave these figures in `signoff sim signoff/hulra_core.toml
-core --corner CORNER` on 2026-12-25, with `--schematic` for the schematic column:
+The drawn core measures 105.95 by 173.86 um (18420 um2 by signoff's count). Its own row, core_phase_margin (at
+least 55 degrees, the core alone in the gain-1.5 loop with cc_in tied to vo1), gave these figures on 2026-12-25,
+the schematic column from `signoff sim signoff/hulra_core.toml core --corner tt,ss_cold,ff_hot --schematic --out
+build/sim/core_schematic` and the extracted column from `signoff run signoff/hulra_core.toml`:
 
 | Corner | Schematic (deg) | Extracted (deg) |
 |---|---|---|
-| tt | 71.58 | 70.80 |
-| ss_cold | 77.83 | 76.99 |
-| ff_hot | 64.89 | 64.19 |
+| tt | 73.83 | 73.03 |
+| ss_cold | 77.49 | 76.63 |
+| ff_hot | 69.28 | 68.54 |
 
 ![Layout of hulra_core](doc/img/hulra_core_layout.png)
 
