@@ -4,7 +4,7 @@ Crossings and mismatch
 Hulra is signed off at three corners: tt, ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot
 (ff, 1.98 V, 85 C, low resistors and capacitors). Each extreme moves the supply, the temperature and the passives
 the way that usually goes with its transistors. The crossings move them against each other, and the mismatch runs
-repeat the burst and loop benches over 30 fixed-seed samples at each of the three corners. Every figure in the
+repeat the burst, loop and startup benches over 30 fixed-seed samples at each of the three corners. Every figure in the
 result sections below comes from the extracted core (hulra_core as Magic extracted it from the layout) with
 hulra_div and hulra_pd as schematics, and every run was made on 2026-12-25.
 
@@ -103,9 +103,11 @@ vdd=1.62,1.98 --samples 0 -j 2 --out build/sim/cross_passive_sweep``:
 Note that the slow wake-up case (ss transistors cold at the low supply) is not one of these two corners. The
 startup bench covers the bias start there at ss_cold itself.
 
-The configuration also adds eight rows with ``samples = 30`` at tt, ss_cold and ff_hot, one for each figure in the
-mismatch tables below. The specification sets no limit on ``overshoot_mv`` or ``warm_peak_mv``, so
-overshoot_mismatch and warm_peak_mismatch are stretch rows without a limit, which are printed and gate nothing.
+The configuration also adds rows with ``samples = 30`` at tt, ss_cold and ff_hot, one for each figure in the
+mismatch tables below. start_overshoot_mismatch and dip_overshoot_mismatch hold the overshoot of every start of the
+burst and startup benches to the 30 mV of the project rows start_overshoot and dip_overshoot, in every sample. The
+specification sets no limit on ``warm_peak_mv``, so warm_peak_mismatch is a stretch row without a limit, which is
+printed and gates nothing.
 
 Running
 -------
@@ -121,7 +123,7 @@ Running
      - loop, powerdown and startup at five crossings, one run and one folder under ``build/sim/`` each
      - about 3 min
    * - ``make mismatch``
-     - burst and loop, the nominal run and 30 samples, at tt, ss_cold and ff_hot, with ``-j 3``
+     - burst, loop and startup, the nominal run and 30 samples, at tt, ss_cold and ff_hot, with ``-j 3``
      - about 25 min, with other runs on the same cores
    * - ``python3 -m crossings.report``
      - prints the tables of the two result sections from those folders
@@ -438,10 +440,13 @@ keeps one copy of equal values, so a run shows two or three of them:
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
 
-Every crossing meets its row. The lowest phase margin is 61.5 degrees at ss_low_rc, below the 63.0 degrees of
-ff_hot (nominal run of ``make mismatch``) and 6.5 degrees above the 55 degree limit. The highest off current is
-18.0 nA at ff_high_rc, against 500 nA. The bias comes back to its working current after every start at every
-crossing, the supply dip included (iref_ratio 0.9995 to 1.000).
+The loop and powerdown rows and bias_startup are met at every crossing. The lowest phase margin is 67.1 degrees
+at ss_low_rc, 12.1 degrees above the 55 degree limit, and the highest off current is 18.1 nA at ff_high_rc,
+against 500 nA. The bias comes back to its working current after every start at every crossing, the supply dip
+included (iref_ratio 0.9994 to 1.000). dip_overshoot is missed at every crossing, as at the three corners of the
+sign-off, and signoff/pending lists it. The power-up with EN high overshoots by 121 to 238 mV, and EN rising after
+the supply, a warm start, by up to 74 mV at ss_cold with 1.98 V and 54 mV at ff_high_rc. The start after a supply
+dip stays under 0.4 mV everywhere.
 
 These benches were not run at any of the five crossings:
 
@@ -468,7 +473,7 @@ kit gives copies made with ``m`` one shared mismatch draw. The Hulra netlists us
 the input pair, each mirror and load unit, each divider resistor) is its own instance, so each unit takes its own
 draw.
 
-Where the burst bench prints a figure more than once a run, the tables keep each position apart:
+Where a bench prints a figure more than once a run, the tables keep each position apart:
 
 .. list-table::
    :header-rows: 1
@@ -478,14 +483,18 @@ Where the burst bench prints a figure more than once a run, the tables keep each
      - #1
      - #2
      - #3
-   * - t_wake_us, overshoot_mv
+   * - t_wake_us
      - burst 1, the first start after the supply ramp
      - burst 2, from the rail pulled to 0 V with the Miller charge held
      -
-   * - error_mv
+   * - error_mv, burst overshoot_mv
      - burst 1
      - burst 2
      - burst 3, the warm start
+   * - startup overshoot_mv, iref_ratio
+     - power-up with EN high
+     - EN rising after the supply
+     - the supply's return from a dip to 0.3 V with EN high
 
 Sample numbers name draws of the extracted netlist, whose devices come in another order than the schematic's,
 so a sample number here is not the same draw as in a run on the schematic. Nominal is the run without mismatch in
