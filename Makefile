@@ -22,8 +22,11 @@ $(OSDI): model/hulra.va
 $(GDS): $(wildcard layout/*.py)
 	$(LAYOUT_PYTHON) layout/hulra_core.py $@
 
+# A missed row is printed and goes on, since signoff run judges the rows against signoff/pending. The measure
+# script then reads the run again, so a run that wrote no raw file or no figures stops here.
 burst: $(OSDI) $(GDS)
-	signoff sim $(CONFIG) burst --corner $(CORNER) --out build/sim/burst_$(CORNER)
+	-signoff sim $(CONFIG) burst --corner $(CORNER) --out build/sim/burst_$(CORNER)
+	$(PYTHON) -m measure.benches.burst build/sim/burst_$(CORNER)/spec/burst/$(CORNER)
 	$(PYTHON) -m doc.plots burst build/sim/burst_$(CORNER) $(CORNER) build/burst_$(CORNER).png
 
 bench: $(OSDI) $(GDS)

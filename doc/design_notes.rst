@@ -206,6 +206,12 @@ Out-to-ccm fringe counted twice
 Benches
 -------
 
+make burst stopped on a listed row
+   On a clean clone, ``make setup burst`` stopped once start_overshoot was missed at tt, because ``signoff sim``
+   exits with an error on any missed row, and .ci/run runs that command first. The target now goes on past the
+   simulation, reads the run again with the burst measure script and draws the picture, so a run without a raw
+   file or figures still stops it. signoff run judges the rows against signoff/pending.
+
 Alternating supply currents
    At ss_cold the bias supply current in the startup bench alternated between about 11 and 15 uA from one time
    point to the next, the trapezoidal rule ringing on the supply's capacitive load. The average was right, but the

@@ -134,7 +134,9 @@ sign-off of both configurations. `make layout-png` redraws the layout picture in
 `make crossings` and `make mismatch` run the corner crossings and the mismatch runs recorded in doc/crossings.rst,
 outside CI. `make records` runs the long records on the macromodel (doc/records.rst), and `make datasheet` runs
 the simulations behind the datasheet's plots and redraws them with doc/plots.py. `make burst` ends by writing a
-picture of EN and OUT to build/burst_tt.png and printing where.
+picture of EN and OUT to build/burst_tt.png and printing where. A row that the burst misses (start_overshoot at tt
+today) is printed and does not stop it, since `signoff run` judges the rows against `signoff/pending`. A run that
+writes no raw file or no figures does stop it.
 
 The sign-off command `signoff` is a required tool. It runs the benches in `benches/` at every corner and holds each
 figure to the limits of `signoff/hulra.limits.toml`, a copy of the locked limits that `signoff/hulra.toml`
