@@ -285,9 +285,6 @@ Every crossing run uses ``--samples 0``, which leaves out the mismatch rows, so 
      - ff, 1.98 V, 85 C, R high, C high
      - ``signoff sim crossings/hulra_crossings.toml startup --corner ff_high_rc --samples 0 -j 1 --out build/sim/cross_startup_ff_high_rc``
 
-These are all the figures that a row judged in those runs. bias_startup prints one iref_ratio a start, and signoff
-keeps one copy of equal values, so a run shows two or three of them:
-
 .. list-table::
    :header-rows: 1
    :widths: 16 12 16 10 18 12 10
@@ -302,78 +299,71 @@ keeps one copy of equal values, so a run shows two or three of them:
    * - ss_cold
      - loop
      - phase_margin
-     - 79.02
+     - 77.81
      - at least 55 deg
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_cold_1v98
      - loop
      - phase_margin
-     - 76.02
+     - 76.41
      - at least 55 deg
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ff_hot_1v62
      - loop
      - phase_margin
-     - 63.75
+     - 67.89
      - at least 55 deg
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_low_rc
      - loop
      - phase_margin
-     - 61.51
+     - 67.11
      - at least 55 deg
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ff_high_rc
      - loop
      - phase_margin
-     - 74.63
+     - 76.91
      - at least 55 deg
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_cold
      - powerdown
      - supply_off
-     - 0.09754
+     - 0.132
      - at most 500 nA
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_cold_1v98
      - powerdown
      - supply_off
-     - 0.1426
+     - 0.1875
      - at most 500 nA
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ff_hot_1v62
      - powerdown
      - supply_off
-     - 10.43
+     - 10.49
      - at most 500 nA
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_low_rc
      - powerdown
      - supply_off
-     - 0.8592
+     - 0.9321
      - at most 500 nA
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ff_high_rc
      - powerdown
      - supply_off
-     - 18.03
+     - 18.1
      - at most 500 nA
-     - hulra_core extracted; hulra_div, hulra_pd schematic
-     - met
-   * - ss_cold
-     - startup
-     - bias_startup
-     - 1
-     - at least 0.98, at most 1.02
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_cold
@@ -383,6 +373,34 @@ keeps one copy of equal values, so a run shows two or three of them:
      - at least 0.98, at most 1.02
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
+   * - ss_cold
+     - startup
+     - bias_startup
+     - 1
+     - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ss_cold
+     - startup
+     - dip_overshoot
+     - 238.4
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - **missed**
+   * - ss_cold
+     - startup
+     - dip_overshoot
+     - 36.2
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - **missed**
+   * - ss_cold
+     - startup
+     - dip_overshoot
+     - 0.1191
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
    * - ss_cold_1v98
      - startup
      - bias_startup
@@ -397,18 +415,60 @@ keeps one copy of equal values, so a run shows two or three of them:
      - at least 0.98, at most 1.02
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
+   * - ss_cold_1v98
+     - startup
+     - dip_overshoot
+     - 225.5
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - **missed**
+   * - ss_cold_1v98
+     - startup
+     - dip_overshoot
+     - 74.08
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - **missed**
+   * - ss_cold_1v98
+     - startup
+     - dip_overshoot
+     - 0.1778
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
    * - ff_hot_1v62
      - startup
      - bias_startup
-     - 0.9995
+     - 0.9994
      - at least 0.98, at most 1.02
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ff_hot_1v62
      - startup
      - bias_startup
-     - 0.9995
+     - 0.9994
      - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ff_hot_1v62
+     - startup
+     - dip_overshoot
+     - 134.1
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - **missed**
+   * - ff_hot_1v62
+     - startup
+     - dip_overshoot
+     - 0.08948
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ff_hot_1v62
+     - startup
+     - dip_overshoot
+     - 2.754e-09
+     - at most 30 mV
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
    * - ss_low_rc
@@ -425,6 +485,27 @@ keeps one copy of equal values, so a run shows two or three of them:
      - at least 0.98, at most 1.02
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
+   * - ss_low_rc
+     - startup
+     - dip_overshoot
+     - 178.2
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - **missed**
+   * - ss_low_rc
+     - startup
+     - dip_overshoot
+     - 10.15
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ss_low_rc
+     - startup
+     - dip_overshoot
+     - 0.3489
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
    * - ff_high_rc
      - startup
      - bias_startup
@@ -437,6 +518,27 @@ keeps one copy of equal values, so a run shows two or three of them:
      - bias_startup
      - 1
      - at least 0.98, at most 1.02
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - met
+   * - ff_high_rc
+     - startup
+     - dip_overshoot
+     - 121.4
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - **missed**
+   * - ff_high_rc
+     - startup
+     - dip_overshoot
+     - 53.68
+     - at most 30 mV
+     - hulra_core extracted; hulra_div, hulra_pd schematic
+     - **missed**
+   * - ff_high_rc
+     - startup
+     - dip_overshoot
+     - 0.2614
+     - at most 30 mV
      - hulra_core extracted; hulra_div, hulra_pd schematic
      - met
 
@@ -505,7 +607,7 @@ and the smallest for a row with a minimum.
 tt
 ~~
 
-``signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner tt -j 3 --out build/sim/mismatch_tt``
+``signoff sim crossings/hulra_crossings.toml burst loop startup --samples 30 --corner tt -j 3 --out build/sim/mismatch_tt``
 (hulra_core extracted; hulra_div, hulra_pd schematic, 30 samples):
 
 .. list-table::
@@ -522,131 +624,201 @@ tt
      - Max
      - Worst
      - Status
+   * - bias_startup_mismatch
+     - iref_ratio #1
+     - at least 0.98, at most 1.02
+     - 1
+     - 1
+     - 1.23e-06
+     - 1
+     - 1
+     - 1 (sample 1)
+     - met
+   * - bias_startup_mismatch
+     - iref_ratio #2
+     - at least 0.98, at most 1.02
+     - 1
+     - 1
+     - 3.04e-06
+     - 1
+     - 1
+     - 1 (sample 9)
+     - met
+   * - bias_startup_mismatch
+     - iref_ratio #3
+     - at least 0.98, at most 1.02
+     - 1
+     - 1
+     - 1.28e-06
+     - 1
+     - 1
+     - 1 (sample 1)
+     - met
    * - wakeup_mismatch
      - t_wake_us #1
      - at most 1.5 us
-     - 0.2639
-     - 0.265
-     - 0.00371
-     - 0.2596
-     - 0.2706
-     - 0.2706 (sample 20)
+     - 0.2744
+     - 0.2758
+     - 0.00707
+     - 0.2568
+     - 0.2876
+     - 0.2876 (sample 1)
      - met
    * - wakeup_mismatch
      - t_wake_us #2
      - at most 1.5 us
-     - 0.3141
-     - 0.3199
-     - 0.0137
-     - 0.286
-     - 0.3445
-     - 0.3445 (sample 13)
+     - 0.2781
+     - 0.2794
+     - 0.00747
+     - 0.2589
+     - 0.2915
+     - 0.2915 (sample 1)
      - met
    * - wakeup_warm_mismatch
      - t_wake_warm_us
      - at most 1.5 us
-     - 0.2273
-     - 0.2274
-     - 0.00266
-     - 0.2232
-     - 0.2314
-     - 0.2314 (sample 16)
+     - 0.263
+     - 0.2645
+     - 0.00713
+     - 0.2452
+     - 0.2762
+     - 0.2762 (sample 1)
      - met
    * - function_mismatch
      - error_mv #1
      - at most 15 mV
-     - 0.1219
-     - 1.956
-     - 1.49
-     - 0.1138
-     - 5.222
-     - 5.222 (sample 18)
+     - 0.7427
+     - 1.942
+     - 1.4
+     - 0.3688
+     - 5.27
+     - 5.27 (sample 16)
      - met
    * - function_mismatch
      - error_mv #2
      - at most 15 mV
-     - 0.1217
-     - 1.956
-     - 1.49
-     - 0.1105
-     - 5.222
-     - 5.222 (sample 18)
+     - 0.7429
+     - 1.942
+     - 1.4
+     - 0.3688
+     - 5.271
+     - 5.271 (sample 16)
      - met
    * - function_mismatch
      - error_mv #3
      - at most 15 mV
-     - 0.1218
-     - 1.956
-     - 1.49
-     - 0.1112
-     - 5.222
-     - 5.222 (sample 18)
+     - 0.7432
+     - 1.942
+     - 1.4
+     - 0.3679
+     - 5.273
+     - 5.273 (sample 16)
      - met
    * - hold_droop_mismatch
      - hold_droop_mv
      - at most 20 mV
-     - 5.121
-     - 5.121
-     - 0.00507
-     - 5.112
-     - 5.129
-     - 5.129 (sample 12)
+     - 5.165
+     - 5.166
+     - 0.00459
+     - 5.158
+     - 5.176
+     - 5.176 (sample 25)
      - met
    * - warm_dip_mismatch
      - warm_dip_mv
      - at most 200 mV
-     - 68.88
-     - 67.41
-     - 5.85
-     - 57.95
-     - 78.48
-     - 78.48 (sample 17)
+     - 102.7
+     - 102
+     - 8.33
+     - 88.31
+     - 126.6
+     - 126.6 (sample 25)
      - met
-   * - overshoot_mismatch
+   * - start_overshoot_mismatch
      - overshoot_mv #1
-     - none
-     - 0.0001221
-     - 0.0002207
-     - 0.00037
-     - 2.78e-05
-     - 0.00183
-     - 0.00183 (sample 29)
-     - printed only
-   * - overshoot_mismatch
+     - at most 30 mV
+     - 0.2677
+     - 0.2654
+     - 0.00876
+     - 0.2394
+     - 0.2841
+     - 0.2841 (sample 3)
+     - met
+   * - start_overshoot_mismatch
      - overshoot_mv #2
-     - none
-     - 235.3
-     - 238.4
-     - 11.6
-     - 206.7
-     - 255.6
-     - 255.6 (sample 5)
-     - printed only
+     - at most 30 mV
+     - 19.2
+     - 18.18
+     - 6.34
+     - 2.36
+     - 28.72
+     - 28.72 (sample 17)
+     - met
+   * - start_overshoot_mismatch
+     - overshoot_mv #3
+     - at most 30 mV
+     - 38.49
+     - 38.19
+     - 3.9
+     - 29.61
+     - 46.55
+     - 46.55 (sample 25)
+     - **missed by 29**
+   * - dip_overshoot_mismatch
+     - overshoot_mv #1
+     - at most 30 mV
+     - 185.3
+     - 183.8
+     - 8.83
+     - 163.8
+     - 200.9
+     - 200.9 (sample 28)
+     - **missed by 30**
+   * - dip_overshoot_mismatch
+     - overshoot_mv #2
+     - at most 30 mV
+     - 37.31
+     - 37.05
+     - 3.9
+     - 31.16
+     - 47.21
+     - 47.21 (sample 8)
+     - **missed by 30**
+   * - dip_overshoot_mismatch
+     - overshoot_mv #3
+     - at most 30 mV
+     - 0.3441
+     - 0.3278
+     - 0.0232
+     - 0.2831
+     - 0.373
+     - 0.373 (sample 23)
+     - met
    * - warm_peak_mismatch
      - warm_peak_mv
      - none
-     - 97.3
-     - 96.26
-     - 5.68
-     - 86.69
-     - 106.5
-     - 106.5 (sample 17)
+     - 139.5
+     - 138.7
+     - 8.22
+     - 126.5
+     - 163.5
+     - 163.5 (sample 25)
      - printed only
    * - phase_margin_mismatch
      - pm_deg
      - at least 55 deg
-     - 69.75
-     - 69.84
-     - 0.369
-     - 69.25
-     - 70.73
-     - 69.25 (sample 11)
+     - 72.32
+     - 72.24
+     - 0.454
+     - 71.12
+     - 73.37
+     - 71.12 (sample 5)
      - met
 
 ss_cold
 ~~~~~~~
 
-``signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner ss_cold -j 3 --out build/sim/mismatch_ss_cold``
+``signoff sim crossings/hulra_crossings.toml burst loop startup --samples 30 --corner ss_cold -j 3 --out build/sim/mismatch_ss_cold``
 (hulra_core extracted; hulra_div, hulra_pd schematic, 30 samples):
 
 .. list-table::
@@ -663,131 +835,201 @@ ss_cold
      - Max
      - Worst
      - Status
+   * - bias_startup_mismatch
+     - iref_ratio #1
+     - at least 0.98, at most 1.02
+     - 1
+     - 1
+     - 9.68e-07
+     - 1
+     - 1
+     - 1 (sample 2)
+     - met
+   * - bias_startup_mismatch
+     - iref_ratio #2
+     - at least 0.98, at most 1.02
+     - 1
+     - 1
+     - 3.86e-06
+     - 1
+     - 1
+     - 1 (sample 13)
+     - met
+   * - bias_startup_mismatch
+     - iref_ratio #3
+     - at least 0.98, at most 1.02
+     - 1
+     - 1
+     - 1.04e-06
+     - 1
+     - 1
+     - 1 (sample 2)
+     - met
    * - wakeup_mismatch
      - t_wake_us #1
      - at most 1.5 us
-     - 0.359
-     - 0.3602
-     - 0.00521
-     - 0.3522
-     - 0.3703
-     - 0.3703 (sample 30)
+     - 0.3641
+     - 0.3664
+     - 0.0109
+     - 0.3401
+     - 0.3837
+     - 0.3837 (sample 4)
      - met
    * - wakeup_mismatch
      - t_wake_us #2
      - at most 1.5 us
-     - 0.4516
-     - 0.4634
-     - 0.0257
-     - 0.3889
-     - 0.5089
-     - 0.5089 (sample 13)
+     - 0.3558
+     - 0.3587
+     - 0.0122
+     - 0.3274
+     - 0.3783
+     - 0.3783 (sample 4)
      - met
    * - wakeup_warm_mismatch
      - t_wake_warm_us
      - at most 1.5 us
-     - 0.2888
-     - 0.2896
-     - 0.0021
-     - 0.2859
-     - 0.2936
-     - 0.2936 (sample 30)
+     - 0.3461
+     - 0.349
+     - 0.0126
+     - 0.3181
+     - 0.3695
+     - 0.3695 (sample 4)
      - met
    * - function_mismatch
      - error_mv #1
      - at most 15 mV
-     - 0.1197
-     - 2.01
-     - 1.52
-     - 0.2113
-     - 5.382
-     - 5.382 (sample 18)
+     - 0.4509
+     - 1.926
+     - 1.5
+     - 0.07428
+     - 5.639
+     - 5.639 (sample 26)
      - met
    * - function_mismatch
      - error_mv #2
      - at most 15 mV
-     - 0.1183
-     - 2.01
-     - 1.52
-     - 0.2103
-     - 5.384
-     - 5.384 (sample 18)
+     - 0.451
+     - 1.926
+     - 1.5
+     - 0.07448
+     - 5.638
+     - 5.638 (sample 26)
      - met
    * - function_mismatch
      - error_mv #3
      - at most 15 mV
-     - 0.1177
-     - 2.01
-     - 1.52
-     - 0.2113
-     - 5.385
-     - 5.385 (sample 18)
+     - 0.4508
+     - 1.926
+     - 1.5
+     - 0.07412
+     - 5.639
+     - 5.639 (sample 26)
      - met
    * - hold_droop_mismatch
      - hold_droop_mv
      - at most 20 mV
-     - 4.575
-     - 4.574
-     - 0.0053
-     - 4.564
-     - 4.588
-     - 4.588 (sample 2)
+     - 4.612
+     - 4.613
+     - 0.00551
+     - 4.603
+     - 4.625
+     - 4.625 (sample 25)
      - met
    * - warm_dip_mismatch
      - warm_dip_mv
      - at most 200 mV
-     - 44.9
-     - 44.65
-     - 1.14
-     - 43.5
-     - 48.73
-     - 48.73 (sample 12)
+     - 57.24
+     - 56.71
+     - 5.75
+     - 49.75
+     - 75.52
+     - 75.52 (sample 25)
      - met
-   * - overshoot_mismatch
+   * - start_overshoot_mismatch
      - overshoot_mv #1
-     - none
-     - 0.0008964
-     - 0.000226
-     - 0.00036
-     - 7.178e-06
-     - 0.001346
-     - 0.001346 (sample 5)
-     - printed only
-   * - overshoot_mismatch
+     - at most 30 mV
+     - 0.08388
+     - 0.4231
+     - 1.07
+     - 0.01348
+     - 5.089
+     - 5.089 (sample 6)
+     - met
+   * - start_overshoot_mismatch
      - overshoot_mv #2
-     - none
-     - 258
-     - 260.9
-     - 11.6
-     - 226.6
-     - 280.4
-     - 280.4 (sample 5)
-     - printed only
+     - at most 30 mV
+     - 21.73
+     - 21.48
+     - 5.66
+     - 10.09
+     - 33.75
+     - 33.75 (sample 17)
+     - **missed by 4**
+   * - start_overshoot_mismatch
+     - overshoot_mv #3
+     - at most 30 mV
+     - 37.03
+     - 36.82
+     - 3.28
+     - 30.37
+     - 44.57
+     - 44.57 (sample 25)
+     - **missed by 30**
+   * - dip_overshoot_mismatch
+     - overshoot_mv #1
+     - at most 30 mV
+     - 238.4
+     - 232.8
+     - 13.3
+     - 204.6
+     - 252.9
+     - 252.9 (sample 9)
+     - **missed by 30**
+   * - dip_overshoot_mismatch
+     - overshoot_mv #2
+     - at most 30 mV
+     - 36.2
+     - 36.05
+     - 3.29
+     - 31.1
+     - 45.2
+     - 45.2 (sample 8)
+     - **missed by 30**
+   * - dip_overshoot_mismatch
+     - overshoot_mv #3
+     - at most 30 mV
+     - 0.1191
+     - 0.1193
+     - 0.0191
+     - 0.0591
+     - 0.141
+     - 0.141 (sample 18)
+     - met
    * - warm_peak_mismatch
      - warm_peak_mv
      - none
-     - 78.54
-     - 79.89
-     - 6.07
-     - 69.23
-     - 94.12
-     - 94.12 (sample 17)
+     - 87.89
+     - 87.47
+     - 5.46
+     - 80.28
+     - 104.9
+     - 104.9 (sample 25)
      - printed only
    * - phase_margin_mismatch
      - pm_deg
      - at least 55 deg
-     - 79.02
-     - 78.82
-     - 0.756
-     - 77.79
-     - 81
-     - 77.79 (sample 5)
+     - 77.81
+     - 77.8
+     - 0.528
+     - 76.83
+     - 78.72
+     - 76.83 (sample 22)
      - met
 
 ff_hot
 ~~~~~~
 
-``signoff sim crossings/hulra_crossings.toml burst loop --samples 30 --corner ff_hot -j 3 --out build/sim/mismatch_ff_hot``
+``signoff sim crossings/hulra_crossings.toml burst loop startup --samples 30 --corner ff_hot -j 3 --out build/sim/mismatch_ff_hot``
 (hulra_core extracted; hulra_div, hulra_pd schematic, 30 samples):
 
 .. list-table::
@@ -804,144 +1046,227 @@ ff_hot
      - Max
      - Worst
      - Status
+   * - bias_startup_mismatch
+     - iref_ratio #1
+     - at least 0.98, at most 1.02
+     - 1
+     - 0.9999
+     - 0.000198
+     - 0.9993
+     - 1
+     - 1 (sample 6)
+     - met
+   * - bias_startup_mismatch
+     - iref_ratio #2
+     - at least 0.98, at most 1.02
+     - 1
+     - 0.9999
+     - 0.000198
+     - 0.9992
+     - 1
+     - 1 (sample 9)
+     - met
+   * - bias_startup_mismatch
+     - iref_ratio #3
+     - at least 0.98, at most 1.02
+     - 1
+     - 0.9999
+     - 0.000198
+     - 0.9993
+     - 1
+     - 1 (sample 6)
+     - met
    * - wakeup_mismatch
      - t_wake_us #1
      - at most 1.5 us
-     - 0.2081
-     - 0.2096
-     - 0.00581
-     - 0.199
-     - 0.2188
-     - 0.2188 (sample 24)
+     - 0.2111
+     - 0.212
+     - 0.00605
+     - 0.1948
+     - 0.2216
+     - 0.2216 (sample 1)
      - met
    * - wakeup_mismatch
      - t_wake_us #2
      - at most 1.5 us
-     - 0.254
-     - 0.2576
-     - 0.0084
-     - 0.237
-     - 0.2719
-     - 0.2719 (sample 13)
+     - 0.2252
+     - 0.2258
+     - 0.00639
+     - 0.2082
+     - 0.236
+     - 0.236 (sample 1)
      - met
    * - wakeup_warm_mismatch
      - t_wake_warm_us
      - at most 1.5 us
-     - 0.2159
-     - 0.216
-     - 0.0119
-     - 0.1746
-     - 0.226
-     - 0.226 (sample 13)
-     - met
+     - 0.2031
+     - 0.2037
+     - 0.00582
+     - 0.1888
+     - 0.2126
+     - 0.2126 (sample 1)
+     - **missed by 7**
    * - function_mismatch
      - error_mv #1
      - at most 15 mV
-     - 0.04907
-     - 1.892
+     - 1.675
+     - 2.179
      - 1.48
-     - 0.04128
-     - 5.277
-     - 5.277 (sample 18)
+     - 0.02687
+     - 6.145
+     - 6.145 (sample 16)
      - met
    * - function_mismatch
      - error_mv #2
      - at most 15 mV
-     - 0.04873
-     - 1.892
+     - 1.675
+     - 2.18
      - 1.48
-     - 0.0419
-     - 5.277
-     - 5.277 (sample 18)
+     - 0.02832
+     - 6.146
+     - 6.146 (sample 16)
      - met
    * - function_mismatch
      - error_mv #3
      - at most 15 mV
-     - 0.04838
-     - 1.892
-     - 1.48
-     - 0.04192
-     - 5.276
-     - 5.276 (sample 18)
-     - met
+     - 1.674
+     - 1.567
+     - 1.01
+     - 0.02659
+     - 3.832
+     - 3.832 (sample 26)
+     - **missed by 7**
    * - hold_droop_mismatch
      - hold_droop_mv
      - at most 20 mV
-     - 5.77
-     - 5.77
-     - 0.0052
-     - 5.761
-     - 5.781
-     - 5.781 (sample 17)
+     - 5.852
+     - 5.854
+     - 0.00397
+     - 5.845
+     - 5.861
+     - 5.861 (sample 25)
      - met
    * - warm_dip_mismatch
      - warm_dip_mv
      - at most 200 mV
-     - 101.1
-     - 99.66
-     - 6.61
-     - 87.57
-     - 114.1
-     - 114.1 (sample 17)
-     - met
-   * - overshoot_mismatch
-     - overshoot_mv #1
-     - none
-     - 0.1168
-     - 0.1154
-     - 0.0471
-     - 0.05815
-     - 0.2423
-     - 0.2423 (sample 17)
-     - printed only
-   * - overshoot_mismatch
-     - overshoot_mv #2
-     - none
-     - 201.6
-     - 205.1
-     - 11.7
+     - 151.5
+     - 152.1
+     - 10.9
+     - 135.3
      - 179.9
-     - 221.6
-     - 221.6 (sample 13)
-     - printed only
+     - 179.9 (sample 25)
+     - **missed by 7**
+   * - start_overshoot_mismatch
+     - overshoot_mv #1
+     - at most 30 mV
+     - 0.4591
+     - 0.4579
+     - 0.0351
+     - 0.4106
+     - 0.5782
+     - 0.5782 (sample 25)
+     - met
+   * - start_overshoot_mismatch
+     - overshoot_mv #2
+     - at most 30 mV
+     - 3.047
+     - 5.036
+     - 4.56
+     - 0.414
+     - 14.67
+     - 14.67 (sample 6)
+     - met
+   * - start_overshoot_mismatch
+     - overshoot_mv #3
+     - at most 30 mV
+     - 34.31
+     - 35.07
+     - 4.26
+     - 28.44
+     - 43.67
+     - 43.67 (sample 25)
+     - **missed by 28**
+   * - dip_overshoot_mismatch
+     - overshoot_mv #1
+     - at most 30 mV
+     - 147.4
+     - 147.3
+     - 1.47
+     - 144.6
+     - 150.1
+     - 150.1 (sample 18)
+     - **missed by 30**
+   * - dip_overshoot_mismatch
+     - overshoot_mv #2
+     - at most 30 mV
+     - 32.8
+     - 32.75
+     - 4.93
+     - 25.4
+     - 45.28
+     - 45.28 (sample 8)
+     - **missed by 19**
+   * - dip_overshoot_mismatch
+     - overshoot_mv #3
+     - at most 30 mV
+     - 0.2031
+     - 0.3086
+     - 0.165
+     - 0.02393
+     - 0.5722
+     - 0.5722 (sample 27)
+     - met
    * - warm_peak_mismatch
      - warm_peak_mv
      - none
-     - 136.4
-     - 135.3
-     - 6.73
-     - 123
-     - 148
-     - 148 (sample 17)
+     - 197.9
+     - 198.1
+     - 11.3
+     - 180.5
+     - 226.6
+     - 226.6 (sample 25)
      - printed only
    * - phase_margin_mismatch
      - pm_deg
      - at least 55 deg
-     - 63.02
-     - 63.13
-     - 0.377
-     - 62.53
-     - 64.07
-     - 62.53 (sample 12)
+     - 67.72
+     - 67.63
+     - 0.541
+     - 66.41
+     - 68.88
+     - 66.41 (sample 5)
      - met
 
-Every sample meets every row that has a limit, at all three corners. These are the closest cases:
+Every sample meets wakeup, function, hold_droop, warm_dip, phase_margin and bias_startup wherever the warm start
+is measured. These are the closest cases and the misses:
 
-* t_wake_us #2, the start from 0 V with the Miller charge held, reaches 0.509 us at ss_cold in sample 13, against
-  1.5 us. Sample 13 is also the slowest second start at tt and ff_hot.
-* error_mv reaches 5.38 mV at ss_cold in sample 18, against 15 mV. It is the output offset of that draw, and sample
-  18 is the worst at every corner.
-* warm_dip_mv reaches 114 mV at ff_hot in sample 17, against 200 mV.
-* overshoot_mv #2 reaches 280 mV at ss_cold in sample 5. No row limits it.
+* start_overshoot_mismatch is missed by the warm start (#3) in 29 samples at tt, every sample at ss_cold and 28 at
+  ff_hot, up to 46.6 mV (tt, sample 25). The start from 0 V with the Miller charge held (#2) reaches 28.7 mV at tt
+  and 14.7 mV at ff_hot, and misses in 4 samples at ss_cold, up to 33.8 mV (sample 17). The start with no charge
+  held stays under 5.1 mV. signoff/pending lists the row.
+* dip_overshoot_mismatch is missed by the power-up with EN high (#1, 145 to 253 mV) in every sample and by EN rising
+  after the supply (#2, up to 47.2 mV) in every sample at tt and ss_cold and 19 at ff_hot. The start after a supply
+  dip (#3) stays under 0.6 mV. signoff/pending lists the row.
+* At ff_hot, 7 samples give no warm-start figure, so wakeup_warm_mismatch, function_mismatch #3 and
+  warm_dip_mismatch count them as missed. In those samples the rail sits more than 50 mV below 1.5 VREF when EN
+  rises (0.8482 V in sample 16, against 0.8518 V in sample 1), and the burst measure then refuses burst 3 as a
+  warm start. The nominal ff_hot run starts burst 3 48 mV low.
+* error_mv reaches 6.15 mV at ff_hot in sample 16, against 15 mV. It is the output offset of that draw.
+* The phase margin is lowest at ff_hot, 66.4 degrees in sample 5.
 
 hold_droop_mv hardly moves with mismatch (sigma under 0.01 mV at every corner), so its spread comes from the
 corners alone.
 
 The tables of the two result sections were generated by ``python3 -m crossings.report`` from the fifteen runs of
-``make crossings`` and the three runs of ``make mismatch`` named in them, all of 2026-12-25.
+``make crossings`` and the three runs of ``make mismatch`` named in them, all of 2026-12-25, on the core with the
+start clamp as drawn now.
 
 Earlier runs
 ------------
+
+The same runs were made on the core before the start clamp, the wider tail and second stage and the 2.8 pF Miller
+capacitor. They met every row that had a limit then. Burst 2 overshot by up to 280 mV at ss_cold, which no row
+limited, and the repair above was made for it. Those tables are in the project's history.
 
 The crossings and mismatch runs were first made on the schematic netlists, with one start-up detector unit and
 before the startup bench was crossed. They met every row as well. The mismatch run of the startup bench on that
