@@ -1,6 +1,6 @@
 * Hulra blocks and levels
 
-* hulra_ota and hulra_bias are left out, since the hulra_core cell brings them, drawn or as schematics.
+* hulra_ota, hulra_bias and hulra_clamp are left out, since the hulra_core cell brings them, drawn or as schematics.
 
 .include ../spice/hulra_div.spice
 .include ../spice/hulra_pd.spice

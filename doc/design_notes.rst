@@ -151,7 +151,8 @@ Dummies on their own islands
    kit's stress model. Magic writes no sa or sb, so no simulation saw it. Every matched group now keeps its
    dummies on its own diffusion, and ``tests/test_layout.py`` reads sa and sb for each finger from the GDS and
    holds each device's mean of 1/(sa + L/2) + 1/(sb + L/2) within 0.1 per um across its group. The mirror load
-   gives 0.098 and 0.151, the pair and the bias NMOS are equal, and the pbias units spread by 0.065 per um. The
+   gives 0.098 and 0.151, the pair and the bias NMOS are equal, and the pbias units spread by 0.070 per um (as
+   the test prints them on the GDS of ``make layout``). The
    planted ``tests/cases/dummy_island.patch`` moves one mirror dummy back to its own island, which spreads the
    mirror to 0.112 and 0.239 per um, and the test refuses it.
 
@@ -193,10 +194,14 @@ Latch node slowed by its wiring
    tracks with one strap, and its capacitor and the timer's sit between the PMOS and NMOS rows. ready carries
    12.2 fF, and the warm start rises 38.5, 37.0 and 34.3 mV (``signoff sim signoff/hulra.toml burst --corner
    tt,ss_cold,ff_hot --out build/sim/layout3_burst``), which stays listed in signoff/pending. A fit through the
-   three points puts 30 mV near 3 to 4 fF on ready.
+   three points puts 30 mV near 3 to 4 fF on ready. The timer net carries 12.6 fF of wiring beside its 4 x 4 um
+   MIM of about 35 fF, so the clamp's window is longer on the extracted core than on the schematic. A 3 x 3 um MIM
+   in a scratch copy of the extracted core woke 22 to 40 ns sooner at the first drawing, with the same rise, but
+   let burst 2 overshoot by 53 mV at ss_cold on the schematic, so the 4 x 4 um MIM stays.
 
 Out-to-ccm fringe counted twice
-   Magic extracts 122 fF from out to ccm beside the two MIM devices. Its met4-over-met3 coefficients (84.03 aF/um2
+   Magic extracts 122 fF from out to ccm beside the two MIM devices (the extracted netlist of ``signoff run
+   signoff/hulra.toml``). Its met4-over-met3 coefficients (84.03 aF/um2
    and 70.52 aF/um at the sides) over the two 26.11 um top plates give 114.6 plus 14.7 fF, which matches. The kit's
    MIM model already counts the plate capacitance in its area and perimeter terms (2.00 fF/um2 and 0.19 fF/um at
    typical, 1424.6 fF a unit), and the top plate shields met4 from met3, so the 122 fF is counted twice. It
@@ -304,17 +309,21 @@ and cs, and its folders were not kept. Figures are given in the order tt, ss_col
 
 Slew wind-up on a start from 0 V
    Burst 2 (0 V rail, Miller charge held) overshot by 253, 274 and 216 mV. While OUT slews, the first stage sees
-   FB far below VREF and pulls vo1 down, to -0.16 V at tt, and the Miller capacitor winds up with it. Once OUT
-   arrives, vo1 must climb back through Cc at the first stage's slew before m6 takes over, and OUT runs past in
-   the meantime. Two runs separate the causes. The repaired OTA sizes alone (8 tail units, 2.8 pF, m6 2.5 times
-   wider) with no clamp still overshoot by 266, 303 and 202 mV in burst 2, and by 89, 219 and 0 mV in burst 1.
-   The clamp alone on the old OTA sizes takes both bursts below 5 mV. The wind-up of vo1 is therefore the cause,
-   and the faster first stage does not remove it. The fix is the clamp of hulra_clamp. A pbias unit into a replica
-   of m6 (xref, at m6's length) gives vo1's working level, one VGS higher drives the gate of a 1/1 NMOS from a
-   switched supply to vo1, and vo1 can't fall more than about 0.12 V below its level. A pbias-fed timer opens the
-   clamp's supply switch for about 0.15 us after hold falls or the bias re-arms, so the clamp is open in steady
-   operation and can't leak into the load row. Bursts 1 and 2 now overshoot by 0.2, 0.2 and 0.8 mV at most
-   (``--out build/sim/starts_tt`` at tt).
+   FB far below VREF and pulls current out of the Miller capacitor, so the Miller voltage (cc_in - OUT) winds up
+   beyond its working value. Once OUT arrives, it must unwind at the first stage's slew before m6 takes over, and
+   OUT runs past in the meantime. Two runs separate the causes. The repaired OTA sizes alone (8 tail units,
+   2.8 pF, m6 2.5 times wider) with no clamp still overshoot by 266, 303 and 202 mV in burst 2, and by 89, 219
+   and 0 mV in burst 1. The clamp alone on the old OTA sizes takes both bursts below 5 mV. The wind-up is
+   therefore the cause, and the faster first stage does not remove it. The fix is the clamp of hulra_clamp. A
+   pbias unit into a replica of m6 (xref, at m6's length) gives vo1's working level, and one VGS higher drives
+   the gate of a 1/1 NMOS from a switched supply to vo1. While OUT slews, vo1 sits far below that level (it
+   follows OUT up from about -0.16 V in burst 2, since the held charge couples it), so the clamp sources its
+   full current into vo1 and cc_in and cancels the first stage's pull. At tt on the schematic the Miller voltage
+   then stays at its final -0.22 V through burst 2, where without the clamp it winds to -0.61 V (-0.35 V in burst
+   1). A pbias-fed timer opens the clamp's supply switch for about 0.15 us after hold falls or the bias re-arms,
+   so the clamp is open in steady operation and can't leak into the load row. Bursts 1 and 2 now overshoot by
+   under 1 mV at tt and ff_hot and 6.5 mV at ss_cold on the schematic (``--out build/sim/schematic``), and by up
+   to 21.7 mV on the extracted core (``signoff run signoff/hulra.toml``).
 
 Clamp too weak
    A clamp device of 0.5/2 left burst 2 at 123, 132 and 70 mV, because it could not hold vo1 against the first
@@ -382,7 +391,9 @@ Model settling after the repair
 Model overshoot on a start from 0 V
    Once the transistors stopped overshooting, the model did not: it rose 399 and 445 mV past its value in bursts
    1 and 2 at tt, and its cold wake-ups were 51 and 53 % slow (``--out build/sim/model_input``). The model now
-   clamps its vo1 node 0.12 V below its level while a timer lags the bias state, as the transistors' clamp does.
+   keeps its vo1 node from falling more than 0.12 V below its level while a timer lags the bias state. This
+   stands for the transistors' clamp, which keeps the Miller voltage from winding up; the depth is a fixed
+   constant, not measured.
    Its cold wake-ups are then within 16 % at every corner, with a 0.3 us and with a 0.15 us timer
    (``--out build/sim/model_clamp`` and ``build/sim/model_window``). Its warm start stays 21.8 % fast at tt,
    because it dips 11 mV where the transistors dip 143 mV. A vo1 capacitance of 0.9 pF, near the gate of the
@@ -394,7 +405,8 @@ Load range
    on the extracted core and the rail swings 195 mV peak to peak at 100 uA (the load bench in a patched copy), as
    the design review found for the old m6 at 150 uA. With
    the wider m6, vo1 stays low enough across the range that the switch keeps its overdrive, and the margins at
-   the two ends are 67.2 and 80.7, 64.0 and 95.5, 65.5 and 73.6 degrees on the schematic. The planted fault
+   the two ends are 67.2 and 80.7, 64.0 and 95.5, 65.5 and 73.6 degrees on the schematic (``signoff sim
+   signoff/hulra.toml load --schematic`` at each corner, ``--out build/sim/load_sch_CORNER``). The planted fault
    weak_compensation_switch keeps this case.
 
 Planted fault near its limit

@@ -186,8 +186,9 @@ and ff_hot. R4-6 to R4-10 and R4-15 to R4-17 concern the macromodel and the bloc
    * - R4-1
      - serious
      - Burst 2 (0 V rail, charge held) overshoots 235, 258 and 202 mV by slew wind-up of the first stage.
-     - hulra_clamp holds vo1 within about 0.12 V of a replica of m6's gate voltage during a timed window after each
-       start. The tail doubles to 40 uA and Cc grows to 2.8 pF, so the first stage slews at over twice OUT's rate.
+     - hulra_clamp pulls vo1 up toward a replica of m6's gate voltage during a timed window after each start, so
+       the Miller voltage stays at its working value while OUT slews (-0.22 V against -0.61 V without the clamp,
+       burst 2 at tt on the schematic). The tail doubles to 40 uA and Cc grows to 2.8 pF, so the first stage slews at over twice OUT's rate.
        The burst and startup benches print the overshoot of every start.
      - start_overshoot (bursts 1 to 3) and dip_overshoot (the three starts of the startup bench), at most 30 mV;
        ``make mismatch`` with 30 samples a corner. The warm burst and the power-up with EN high miss and are in

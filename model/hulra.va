@@ -50,8 +50,9 @@ module hulra_model(VDD, VSS, EN, INP, INN, OUT, DIV_LOW);
     // Two equal lags reach 90 % at 3.89 time constants.
     localparam real tau_start = start_time / 3.89;
     localparam real clamp_conductance = 1e-3;
-    // start clamp: vo1 is held this far below its level for about the window after each bias start, as the
-    // transistors' replica clamp and its pbias timer do
+    // start clamp: vo1 is kept from falling more than this below its level for about the window after each bias
+    // start. It stands for the transistors' clamp, which keeps the Miller voltage from winding up; both are fixed,
+    // not measured.
     localparam real clamp_depth = 0.12;
     localparam real window_time = 0.15e-6;
     localparam real pulldown_conductance = 1e-3;

@@ -6,9 +6,10 @@ Hulra is a duty-cycled reference buffer on SKY130. It takes a 0.6 V reference (V
 
 The core is a two-stage Miller OTA with a PMOS input pair (pfet_01v8_lvt), an NMOS common-source second stage with
 a PMOS current-source load, a nulling resistor in series with the Miller capacitor, and a beta-multiplier bias.
-A start clamp (hulra_clamp) keeps vo1 within about 0.12 V of a replica of the second stage's gate voltage for a
-short timed window after EN rises or the bias re-arms, so a start from a discharged rail does not wind up the
-first stage and overshoot. Its supply is switched off outside the window. Hulra holds OUT within 2 mV over its
+A start clamp (hulra_clamp) pulls vo1 up toward a replica of the second stage's gate voltage for a short timed
+window after EN rises or the bias re-arms. While OUT slews it supplies the current that the first stage would draw
+out of the Miller capacitor, so the Miller voltage stays at its working value and a start from a discharged rail
+does not overshoot. Its supply is switched off outside the window. Hulra holds OUT within 2 mV over its
 load range, 30 uA sourced to 100 uA sunk. While EN is low, a switch cuts the Miller capacitor from the first stage so that it keeps its operating charge, the
 bias and both stages are off, and the divider is opened so that OUT is high impedance and the rail keeps its charge.
 
