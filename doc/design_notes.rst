@@ -401,9 +401,10 @@ Model overshoot on a start from 0 V
    in signoff/pending.
 
 Load range
-   With a tenth of the compensation switch (w = 2 um), the sinking end at ss_cold has -16.6 degrees of phase margin
-   on the extracted core and the rail swings 195 mV peak to peak at 100 uA (the load bench in a patched copy), as
-   the design review found for the old m6 at 150 uA. With
+   With a tenth of the compensation switch (w = 2 um), the sinking end at ss_cold has -17.0 degrees of phase margin
+   on the extracted core (the fault run of ``signoff run signoff/hulra.toml``), and on an earlier drawing of the
+   core the rail swung 195 mV peak to peak at 100 uA (the load bench in a patched copy), as the design review found
+   for the old m6 at 150 uA. With
    the wider m6, vo1 stays low enough across the range that the switch keeps its overdrive, and the margins at
    the two ends are 67.2 and 80.7, 64.0 and 95.5, 65.5 and 73.6 degrees on the schematic (``signoff sim
    signoff/hulra.toml load --schematic`` at each corner, ``--out build/sim/load_sch_CORNER``). The planted fault
