@@ -55,6 +55,10 @@ crossings: $(OSDI) $(GDS)
 	-signoff sim crossings/hulra_crossings.toml startup --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/sim/cross_startup_ff_hot_1v62
 	-signoff sim crossings/hulra_crossings.toml startup --corner ss_low_rc --samples 0 -j 1 --out build/sim/cross_startup_ss_low_rc
 	-signoff sim crossings/hulra_crossings.toml startup --corner ff_high_rc --samples 0 -j 1 --out build/sim/cross_startup_ff_high_rc
+	-signoff sim crossings/hulra_crossings.toml burst --corner ss_cold --at vdd=1.98 --samples 0 -j 1 --out build/sim/cross_burst_ss_cold_1v98
+	-signoff sim crossings/hulra_crossings.toml burst --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/sim/cross_burst_ff_hot_1v62
+	-signoff sim crossings/hulra_crossings.toml enable --corner ss_cold --at vdd=1.98 --samples 0 -j 1 --out build/sim/cross_enable_ss_cold_1v98
+	-signoff sim crossings/hulra_crossings.toml enable --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/sim/cross_enable_ff_hot_1v62
 
 mismatch: $(OSDI) $(GDS)
 	-signoff sim crossings/hulra_crossings.toml burst loop startup --samples 30 --corner tt -j 3 --out build/sim/mismatch_tt

@@ -18,6 +18,6 @@ xrail OUT 0 hulra_rail
 .tran 10n 20u
 .control
 run
-write powerdown.raw time v(en) v(out) i(vvdd)
+write powerdown.raw time v(en) v(out) i(vvdd) i(vvref)
 .endc
 .end

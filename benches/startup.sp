@@ -20,9 +20,9 @@ ven_op en_op en_source dc 0
 ren en_op EN 50
 vvref vref_source 0 0.6
 rvref vref_source VREF 1k
-xpd VPD 0 EN HOLD HOLD_B VO1 CC_IN DIV_LOW hulra_pd
-xcore VDD 0 HOLD HOLD_B VREF FB OUT VO1 CC_IN hulra_core
-xdiv OUT FB DIV_LOW 0 hulra_div
+xpd VPD 0 EN HOLD HOLD_B VO1 CC_IN DIV_LOW CC_B RUN VREF FB R1_LOW hulra_pd
+xcore VDD 0 HOLD HOLD_B CC_B VREF FB OUT VO1 CC_IN RUN hulra_core
+xdiv OUT FB R1_LOW DIV_LOW 0 hulra_div
 xrail OUT 0 hulra_rail
 
 * estimated wire loads
@@ -30,9 +30,12 @@ xrail OUT 0 hulra_rail
 cw_cc_in CC_IN 0 10f
 cw_fb FB 0 30f
 cw_inn FB 0 20f
+cw_r1_low R1_LOW 0 20f
 cw_div_low DIV_LOW 0 20f
 cw_hold HOLD 0 20f
 cw_hold_b HOLD_B 0 20f
+cw_run RUN 0 20f
+cw_cc_b CC_B 0 20f
 
 * forced operating point
 * The same instance is first solved at full supply with EN high and pbias set near its working level, so the

@@ -24,7 +24,7 @@ xrail RAIL 0 hulra_rail
 
 * divider alone, for its resistance at this corner
 vdivider divider_top 0 1
-xdivider divider_top divider_fb 0 0 hulra_div
+xdivider divider_top divider_fb divider_fb 0 0 hulra_div
 
 .tran 1n 26u
 .control

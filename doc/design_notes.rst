@@ -2,10 +2,12 @@ Design notes
 ============
 
 Each entry is a failure met while the circuit was designed, with its cause and the fix that is now in the netlist,
-layout or bench. A figure that names a bench comes from ``signoff run signoff/hulra.toml`` of 2026-12-25 on the
-schematic netlists, or from the ``signoff sim`` run named beside it, which says whether it simulated the schematic
-or the extracted core. All runs are of 2026-12-25. The other figures come from ngspice runs of the block alone in
-scratch testbenches on the schematic netlists, which were not kept.
+layout or bench. ``signoff run signoff/hulra.toml`` simulates the core as Magic extracted it from the layout, with
+hulra_div and hulra_pd as schematics, and a figure that names it comes from that run. Other figures come from the
+``signoff sim`` run named beside them, which says whether it simulated the schematic or the extracted core, or from
+ngspice runs of a block alone in scratch testbenches on the schematic netlists, which were not kept. All runs are
+of 2026-12-25, except those of the two-phase sequence, which ran into 2026-12-26. An entry's figures are those of
+the circuit at the time of the entry; the README gives today's.
 
 OTA and divider
 ---------------
@@ -14,7 +16,7 @@ DC gain at ff_hot
    With the input pair at L = 2 um, the loop gain at ff, 1.98 V, 85 C was 57 dB, about 61 dB open loop, against
    the 60 dB limit. The lvt pair has only about 0.36 V across it there, and its output conductance (3.7 uS a side)
    set the first-stage gain. The pair was lengthened to L = 4 um (two 25/4 halves a side) and m6 to L = 2 um, which
-   gives 63.6 dB at ff_hot in the openloop bench.
+   gave 63.6 dB at ff_hot in the openloop bench of the first circuit.
 
 Tail headroom at ss_cold
    Narrower pairs (12.5/4 and 8.5/6 halves) raised VSG of the pair at ss, 1.62 V, -40 C until the tail had no more
@@ -26,7 +28,7 @@ Phase margin and the feedback node
    degrees. The divider's 20 kOhm source impedance and the pair's input capacitance form a pole near the crossover,
    and voltage injection alone reads the loop too high when the load side is not much larger in impedance than the
    source side. The Tian probe is the measure, and a 0.97 pF MIM across R1 (xcff in hulra_div) keeps the divider
-   flat past the crossover. The margin is now 70 degrees at tt and 63 at ff_hot.
+   flat past the crossover. The first circuit's margin was then 70 degrees at tt and 63 at ff_hot.
 
 Latched operating point in the openloop bench
    At ss_cold the output-stimulated fixtures converged to a state with the auxiliary amplifier's output near -889 kV
@@ -113,7 +115,8 @@ Layout of the core
 
 The failures below were met while layout/hulra_core.py was brought to a clean ``signoff run signoff/hulra_core.toml
 --only drc,lvs``. The first drawn core measured 88.38 by 142.68 um. The repaired core, with the start clamp, the
-8-unit tail, the wider m6 and two MIM units for Cc, measures 105.95 by 173.86 um.
+8-unit tail, the wider m6 and two MIM units for Cc, measured 105.95 by 173.86 um. With the output stage's cuts, the
+phase timer and the vo1 preset it measures 149.38 by 190.46 um.
 
 Resistor implant spacing
    Each res_high_po strip had its own rpm, and at a 2.41 um strip pitch the rpm shapes were 0.6 um apart (rpm.2
@@ -175,8 +178,10 @@ Supply rejection lost in the wiring
    within 2 dB at every corner, with 0.24 dB to spare at tt.
 
 Clamp replica at a diffusion end
-   The pbias row has 35 units, so not every unit can share a drain with a neighbour. The clamp replica xrefp ends
-   its diffusion, and six dummies tied to lift beyond it bring its stress term within 0.1 per um of the tail's.
+   The pbias row had 35 units, so not every unit could share a drain with a neighbour. The single clamp replica
+   xrefp ended its diffusion, and dummies tied to lift beyond it brought its stress term within 0.1 per um of the
+   tail's. Those dummies loaded lift (entry Lift slowed by its dummies), and the replica is now a pair of units on a
+   shared lift drain with vdd dummies beyond it.
 
 Bias NMOS on three diffusions
    xm1 and xm2 share no net, so the B B A B B row is three diffusions with equal edge distances for every finger,
@@ -188,7 +193,7 @@ Latch node slowed by its wiring
    capacitors from a copy of the extracted netlist and rerunning the warm start at tt traced it to ready, the
    node of the bias start-up latch, which carried 46 fF of wiring beside its own 8 fF MIM. Without those
    capacitors the rise was 28.3 mV, and without every wiring capacitor 25.1 mV. The slower latch keeps the
-   start-up injection on longer, so pbias overshoots and m7 lifts OUT after the dip. A weaker injection device
+   start-up injection on longer, so pbias overshoots and m7 lifts OUT before the dip. A weaker injection device
    (L = 4 or 8 um rather than 2) cut the rise to 37 and 8 mV but slowed every wake-up to 0.34 and 0.41 us at tt,
    so it was not taken. The latch devices now sit together beside the detector units, ready joins its short
    tracks with one strap, and its capacitor and the timer's sit between the PMOS and NMOS rows. ready carries
@@ -207,6 +212,33 @@ Out-to-ccm fringe counted twice
    typical, 1424.6 fF a unit), and the top plate shields met4 from met3, so the 122 fF is counted twice. It
    overstates Cc by 4.3 %. Deleting it from the ss_cold netlist raised GBW from 6.11 to 6.29 MHz and moved
    psrr_1meg by 0.1 dB, so it is left in the extraction, which errs toward the slower loop.
+
+Load units cut from vdd
+   The m7 units shared their source columns with the tail and bias units, and their sources now sit on
+   load_supply. Each m7 group is an island of its own between dummies tied wholly to load_supply, which LVS
+   drops. Gate-isolation devices between a vdd column and a load_supply column would have kept one diffusion, but
+   the GDS test does not count such a device as a dummy beside a matched unit.
+
+Phase MIM floating
+   The phase MIM's bottom-plate tie to vss missed the NMOS ring, which ended at the NMOS rows' width, and LVS found
+   vss short of a MIM plate. The ring and its p-taps now run to the end of the PMOS row.
+
+Phase MIM beside its strap
+   The phase MIM sat 1.0 um from its own met3 strap, where capm.2b_a asks for 1.2 um and Magic's capm.11 for
+   1.34 um. It now sits 1.8 um from the strap's centre.
+
+Strap across the timer capacitor
+   Moving xpresetpass took the preset_gate strap across the timer MIM's bottom-plate tie, which gave met3 spacing
+   errors and shorted preset_gate to vss. The move was undone, and the script asserts that no strap passes over a
+   capacitor.
+
+Margin lost to bus wiring
+   With the wider core, d1 and ref ran beside vo1 to buses further right, which cost about 0.8 degrees of
+   core_phase_margin. Both now join on local straps over the mirror row.
+
+lift beside run
+   On a bus running beside run, lift carried 82 fF of wiring, 11 fF of it to run, and burst 4 overshot 109 mV on
+   the extracted core. lift now joins on a local strap with its track next to the PMOS row, at 28 fF.
 
 Benches
 -------
@@ -331,7 +363,8 @@ Clamp too weak
 
 Warm start overshoot after the repair
    With the OTA as planned (m6 ten 9/2 fingers) and the clamp, the warm start (burst 3) rose 54, 45 and 61 mV
-   above its final value after its dip, and its wake-up slowed from 0.227, 0.289 and 0.171 us to 0.257, 0.330 and
+   above its final value (the rise comes before the dip, as the entry Warm start read node by node shows), and
+   its wake-up slowed from 0.227, 0.289 and 0.171 us to 0.257, 0.330 and
    0.192 us. Two charge movements drive it. FB starts at OUT, since the divider floats while off and the
    feed-forward capacitor holds FB there, so the loop first sinks (the dip). vo1 starts at 0 V and shares charge
    with cc_in, and the wider m6's gate capacitance lowers the level it reaches (0.50 V at tt), so m7 comes up
@@ -417,6 +450,135 @@ Planted fault near its limit
    fault is now judged by load_phase_margin, which it fails at every corner (``signoff sim signoff/hulra.toml loop
    load`` in a patched copy, folder not kept).
 
+Two-phase enable sequence
+-------------------------
+
+The figures of this section come from ``signoff sim signoff/hulra.toml burst --corner tt,ss_cold,ff_hot
+--schematic`` (and ``startup``, ``enable`` or ``load`` where named) on the netlists of each trial, in scratch
+copies of the project whose run folders were not kept. Figures are given in the order tt, ss_cold, ff_hot. The
+sequence that they led to is described in the README and the datasheet. In short, FB is pinned to VREF and R1 cut
+from it while off, the output stage is cut at m6's sources and m7's sources, phase 1 presets vo1 with the output
+stage still cut, and phase 2 closes the output stage and releases FB together.
+
+Warm start read node by node
+   On the circuit before the sequence, the warm start (burst 3) first fell, then rose 38.5 mV at 43 ns, then
+   dipped 140 mV, all on the extracted core at tt. The rise comes before the dip: m7 sources from about 31 ns,
+   when pbias arrives, while vo1 sits at 0.54 to 0.58 V after sharing its charge with cc_in. The attempts listed
+   in the entry Warm start overshoot after the repair aimed at the dip, and so missed it. Those notes first placed
+   the rise after the dip. The sequence removes both causes, since FB is held at VREF and vo1 is preset before the
+   output stage conducts.
+
+No PMOS switch at out's level
+   A series switch between m7's drains and out can't conduct at ss_cold. A 40 um pfet_01v8 with its gate at
+   0 V passes 10 uA with 50 mV across it at 0.9 V (about 5 kOhm), and a 40 um nfet_01v8 with its gate at 1.62 V
+   passes 0.54 uA (``.op`` of the two devices at ss, -40 C in a scratch deck). m7 is therefore cut at its sources,
+   where the PMOS switch sees the full supply, and its gates stay on pbias.
+
+Latch powered up on
+   In the first cut, the term that keeps a start going once the compensation switch has closed (sw_cc and not
+   run) powered up set, and the buffer ran on the rising supply with EN low until run reset it. OUT stood at
+   0.14 V before burst 1. A 2 x 2 um MIM from keep_b to vdd, and the EN filter's MIM moved to vdd, make both
+   power up off.
+
+Rail lifted by the series switch while off
+   With FB pinned, the open series switch leaks from VREF into R1's lower end, and OUT crept from 0 to 77 mV
+   during the 10 us supply ramp at tt. The rail is no longer held at 0 V while off by anything in the buffer, so
+   the burst bench now pulls it to 0 V before burst 1 as it already did before burst 2. A start from a rail that
+   the receiver leaves floating is the warm or the long power-down case.
+
+Turn-off step from the floating m7 sources
+   With the output stage cut only when hold rose, OUT stepped up 8.2 mV at every turn-off at tt. pbias rose to
+   vdd while load_supply floated, so load_supply rode up to 2.17 V through m7's gate capacitance, then drained
+   through m7 into the rail for 0.5 us. The phase timer is now reset as soon as the compensation switch opens
+   (cc_b), so the output stage is cut while the bias still runs and hold follows four gate delays later. The step
+   fell to 3.45 mV. Reset from hold again in a copy of the finished design, the step at ff_hot is 8.96 mV on the
+   extracted core against 6.90 mV, inside off_step, so that slip is not a planted fault. The planted fault
+   pin_released_at_phase_1 lets FB go as EN rises instead, and the warm start and burst 4 then overshoot 96 to
+   118 mV in an edited copy of the extracted netlist.
+
+Preset too slow for an empty Miller capacitor
+   The first start after a long power-down (burst 4, cc_in at 0 V and OUT at 0.99 V) needs the preset to raise
+   vo1 and cc_in by about 0.68 V, 2.4 pC, before phase 2. With a 1/1 follower and a 2 x 2 um phase MIM the
+   preset reached 0.37 V when phase 2 began, and OUT rose 184 mV at tt. A 4/1 follower gave 130 mV, and an 8/1
+   follower with a 3 x 3 um MIM 63 mV. A 16/1 follower gave 75 mV, because its larger gate capacitance pulled
+   vo1 down when its gate fell at phase 2. The preset draws its current from out, so the charge that it puts on
+   cc_in returns to out through Cc and the floating rail does not move.
+
+Clamp window too short for a cold start
+   Once the clamp window began at phase 2 rather than at hold's fall, it closed before OUT reached its level at
+   ss_cold, and bursts 1 and 2 overshot 86 and 77 mV. A 6 x 6 um timer MIM lengthens the window to about
+   0.23 us at ss_cold and took the overshoot to 11.9 mV. A deeper clamp (xrefshift 16/1) instead let bursts 1
+   and 2 overshoot 44, 41 and 35 mV and burst 4 142, 128 and 146 mV, so it was not taken.
+
+pbias lifted at phase 2
+   When load_supply returns to vdd at phase 2, m7's channel forms from pbias, which rose 72 mV at tt and weakened
+   m7 and the tail for about 10 ns. A 5 x 5 um MIM from pbias to run_b takes that charge back as run_b falls. The
+   cold wake-up at tt went from 0.311 to 0.285 us and the rising slew from 5.9 to 6.8 V/us.
+
+Phase 1 lengthened
+   With the pbias repair, burst 4 rose 82, 84 and 68 mV, because the preset had not finished. A 4 x 4 um phase MIM
+   gives phase 1 about 70 ns at tt and 110 ns at ss_cold, and burst 4 rose 34, 38 and 34 mV. A 3 x 3 um MIM with
+   every later repair still gave 42.5 mV at ss_cold.
+
+Supply dip with the output stage live
+   The startup bench's third start (VDD dips to 0.3 V with EN high) overshot 38.1, 34.2 and 18.1 mV, because run
+   stayed high through the dip and the output stage restarted with the bias. The phase timer is now reset by start
+   as well, so a restart after a dip runs the whole sequence, and the overshoot fell to 1.2, 0.1 and 1.1 mV.
+
+Margin lost in m7's source cut
+   With a 40 um source cut the sourcing end of the load range lost 8 degrees at ss_cold (56.0 against 64.0 before
+   the sequence, ``load``), and the supply current at tt fell from 166.1 to 156.5 uA. The cut's drop degenerates
+   m7, and 10 mV across it costs m7 about 10 % of its current, so m6 runs lighter at the sourcing end. Shorting
+   the sink cut or the series switch in a scratch copy moved the margin by under 0.5 degrees. An 80 um cut gives
+   59.6 degrees and a 160 um cut 61.3, but a wider cut leaves more charge on load_supply, which reaches the rail at
+   turn-off (off_step 4.2 to 5.9 mV at 80 um, 6.0 to 8.5 mV at 160 um). The cut is 80 um.
+
+vo1 drop at phase 2
+   As phase 2 begins, m6's channel forms from vo1 and the preset's gate falls, which takes about 60 mV off vo1 at
+   ss_cold. With vo1 short of its level, m7 lifted OUT, and burst 4 rose 29.7 mV at ss_cold. A MIM from vo1 to a
+   signal that rises with run returns that charge. Driven by run itself it kicked vo1 down again at turn-off
+   while the output stage was still closing, and off_step reached 11.4 mV at ff_hot with a 4 x 4 um MIM. Driven
+   by a latch in hulra_pd that rises with run and falls only with hold, after the output stage is cut, a
+   5 x 5 um MIM held every start under 7.7, 9.4 and 13.1 mV, but the latch held its plate on vdd in operation, and
+   psrr_1meg fell from 60.2, 53.8 and 63.2 dB to 52.6, 49.4 and 53.9 dB (``openloop``, the MIM's plate moved to
+   vss in a scratch copy for the first figures). The plate (boost) is now pulled up only for the few ns that a
+   slow inverter lags run, then floats until hold pulls it down. psrr_1meg is back to 60.5, 54.0 and 63.2 dB,
+   every start stays under 17.6 mV and off_step is at most 6.9 mV.
+
+Supply rejection of the source cut
+   Before the sequence psrr_1meg was 68.8, 58.9 and 67.9 dB on the schematic. m7's source cut puts its
+   on-resistance and load_supply's capacitance between vdd and m7, and psrr_1meg is now 60.5, 54.0 and 63.2 dB,
+   still far above the 25 dB stretch limit.
+
+Series switch in the divider
+   The series switch adds its on-resistance to R1. Replacing it with a short in a scratch copy moves OUT by 0.75,
+   1.50 and 0.68 mV (``accuracy --samples 0``), inside the 2 mV that the sequence allows it.
+
+Lift slowed by its dummies
+   On the first drawing of the sequence, the single replica unit xrefp ended its diffusion under four dummies
+   tied to lift, and lift carried 28 fF of wiring besides. lift then took about 60 ns to rise at tt on the
+   extracted core, the preset came too late, and burst 4 rose 31.2, 36.5 and 23.4 mV (``signoff sim
+   signoff/hulra.toml burst``). In copies of that extracted netlist edited by hand, deleting the four dummies
+   gave 18.0 mV at tt, a wider xrefshift (8/1) gave 56 mV, and a detector that held the phase timer until lift had
+   risen gave 65 to 150 mV. The replica is now two pbias units sharing their lift drain, with vdd dummies beyond
+   them and xrefshift and xref doubled, so lift charges twice as fast and carries no dummy. Burst 4 then rose
+   15.6, 15.9 and 17.1 mV on the extracted core.
+
+Timers slowed by their wiring
+   The phase and timer nets carry 13 and 17 fF of wiring on the extracted core, beside MIMs of about 35 and
+   75 fF, so phase 1 and the clamp window ran about 40 % longer than on the schematic and the cold wake-up took
+   0.42, 0.60 and 0.31 us. In edited copies of the extracted netlist, a 3 x 3 um phase MIM with a 5 x 5 um timer
+   MIM gave 0.362, 0.509 and 0.269 us with every start under 16.8 mV and off_step under 7.7 mV, where a
+   5 x 5 um phase MIM alone gave 0.44 us at tt and off_step 10.9 mV at ff_hot. The core now has the 3 x 3 and
+   5 x 5 um MIMs.
+
+Longer wait between the cut and hold
+   With the output stage cut while the bias still runs, load_supply drains into the rail through m7 until hold
+   stops the bias. A slower chain between the compensation switch and hold (its four stages at l = 2 and 4 um
+   rather than 0.8 um) raised off_step to 12.0 and 14.6 mV at tt and 16.6 and 19.0 mV at ff_hot on the extracted
+   core, so the chain is unchanged. A 4 x 4 um MIM from OUT to a node that falls as run falls, charged slowly in
+   phase 2, took only 0.4 mV off the step at ff_hot, and was not kept.
+
 Observations
 ------------
 
@@ -424,14 +586,15 @@ The bias current spreads less over the corners than the budgets of the Hulra arc
 assumed. With ss transistors and high resistors at 1.62 V and -40 C it is 0.65 of typical (the budget gives 0.53
 to 0.70), and at ff_hot it is 1.16 times typical rather than 1.5 times. The wake-up and slew figures above are simulated with the real bias, so they already include this.
 
-OUT falls by about 25 mV in the first 0.5 us after EN falls (0.900 V to 0.874 V at tt in the burst bench), and
-then by about 5 mV over the rest of the 5 us off interval. The fast part is charge shared with the rail once the
-divider floats: the feed-forward capacitor across R1 and the divider's own nodes move toward OUT. The warm start
-therefore begins near 0.87 V, and warm_dip_mv is taken from that level. This is not fixed yet.
+Before the two-phase sequence, OUT fell by about 25 mV in the first 0.5 us after EN fell, as charge shared with
+the rail once the divider floated. With FB pinned and R1 cut while off, OUT moves by off_step_mv at each EN fall
+(5.7 to 7.6 mV on the extracted core, mostly charge that load_supply hands to the rail as m7 is cut) and then by
+0.1 to 1.8 mV over the 5 us off interval (hold_droop_mv).
 
-The warm start (burst 3) is only a little faster than a start from 0 V: 0.259, 0.330 and 0.194 us against 0.264,
-0.347 and 0.196 us on the schematic (the entry Warm start overshoot after the repair). Its causes are the two
-charge movements named there, FB held at OUT by the floating divider and vo1 sharing charge with cc_in. Improving
-it is later work, and wakeup_warm holds it to the wake-up limit meanwhile.
+The warm start is no faster than a start from 0 V: 0.349, 0.488 and 0.266 us against 0.359, 0.506 and 0.267 us on
+the extracted core (``signoff run signoff/hulra.toml``). EN to phase 2 takes about 100, 145 and 80 ns of it, and the
+clamp's window (about 170, 240 and 127 ns, read from the same run folders with run and the window's gate saved)
+most of the rest, because the clamp holds vo1 a few mV from its level until the window closes. Making the warm start
+faster is later work, and it is listed in signoff/pending.
 
 The device comments in the SPICE files sit on their own lines, because Netgen warns on inline comments.

@@ -247,3 +247,128 @@ and ff_hot. R4-6 to R4-10 and R4-15 to R4-17 concern the macromodel and the bloc
      - The GDS test compares each device's mean stress term within 0.1 per um. The divider and sequencer rows of
        this finding come with those blocks' layouts.
      - ``tests/test_layout.py``
+
+Fourth round
+------------
+
+The repaired circuit was read again in the starts that a receiver gives it and that no bench ran: the first start
+after a long power-down, EN gaps and pulses, the warm start node by node, and the supply crossings (R5-1 to R5-5,
+R5-9, R5-10, R5-12 to R5-14). The plan for a two-phase enable sequence was then reviewed and tried with ideal
+timing in scratch decks (R5-15 to R5-18, R5-20 to R5-22). The failing-case figures are the review's own runs. The
+covering rows are judged on the extracted core at tt, ss_cold and ff_hot. R5-6 to R5-8, R5-11 and R5-19 concern
+the core's matching and the macromodel, and are listed in ``signoff/pending`` until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5-1
+     - serious
+     - The warm start sags 37 mV while off, falls 80 mV, rises 38.5 mV at 43 ns and dips 140 mV at 89 ns, and
+       settles in 0.263 us (extracted, tt). The rise comes before the dip, so earlier attempts aimed at the dip
+       missed it.
+     - A two-phase enable sequence: FB pinned to VREF and R1 cut while off, the output stage cut at m6's and
+       m7's sources, vo1 preset in phase 1, and the output stage, FB and the divider released together in
+       phase 2 (README, section on the enable sequence; design notes, section Two-phase enable sequence).
+     - start_overshoot, off_step and warm_dip
+   * - R5-2
+     - serious
+     - EN gaps of 3 to 30 ns spike a settled rail by up to 82 mV, and a 30 ns EN pulse leaves the next start at
+       up to 92 mV.
+     - hulra_pd ignores an EN gap shorter than about 10 ns, and a start that has closed the compensation switch
+       completes phase 1 before a turn-off opens it.
+     - The enable bench (gaps of 3 to 300 ns, pulses of 30 to 200 ns): pulse_overshoot and pulse_wakeup
+   * - R5-3
+     - serious
+     - The burst bench never ran at the supply crossings; at ss_cold with 1.98 V the warm start rose 76.3 mV.
+     - ``make crossings`` runs burst and enable at ss_cold with 1.98 V and at ff_hot with 1.62 V.
+     - doc/crossings.rst
+   * - R5-4
+     - moderate
+     - OUT sags 31 mV in the first 0.5 us after EN falls, as the opened divider and the pair's gate take charge
+       from the rail.
+     - FB pinned and R1 cut while off, so the divider draws nothing from the rail.
+     - off_step, at most 10 mV (burst bench, each EN fall)
+   * - R5-5
+     - moderate
+     - The power-up with EN high is judged below the supply range, where the pair has no headroom.
+     - The startup bench judges it from the moment VDD reaches 1.62 V and prints the excursion below that
+       (powerup_peak_v, powerup_peak_vdd_v, powerup_margin_mv).
+     - dip_overshoot
+   * - R5-9
+     - moderate
+     - The overshoot measure counts only a rise after OUT first falls below its final value, so a warm start
+       held 5 mV high that peaks at 0.96 V reads 0.
+     - Every start's overshoot is read above the higher of OUT at the edge and its final value.
+     - ``tests/test_transient.py`` (that waveform reads 55 mV, a clean fall from above reads 0)
+   * - R5-10
+     - moderate
+     - Worst-of picks are tested in one order, the startup window test passes by rounding, and the kick measure
+       prints clean figures when no kick reaches OUT.
+     - Tests with unequal values in both orders, final levels of 0.899, 0.9 and 0.901 V, and a kick run
+       refused when a kick moves OUT by under 10 mV.
+     - ``tests/test_load.py``, ``tests/test_benches.py``
+   * - R5-12
+     - minor
+     - The design notes' header and several figures were stale, and two texts placed the warm rise after the dip.
+     - Corrected, with the runs named.
+     - the documents
+   * - R5-13
+     - serious
+     - The first start after a long power-down (OUT at 0.99 V, cc_in empty) overshoots 525, 576 and 478 mV.
+     - The phase-1 preset is a follower from OUT to vo1, so the charge that it puts on cc_in returns to OUT
+       through Cc and the floating rail does not rise while the Miller capacitor is charged. Phase 1 lasts long
+       enough for the preset to finish.
+     - start_overshoot (burst 4 of the burst bench)
+   * - R5-14
+     - moderate
+     - The pair kicks VREF by +24 to +31 and -15 to -35 mV through the bench's 1 kOhm at each start and stop.
+     - The burst bench prints the charge that VREF supplies and its largest excursion at each start and stop, and
+       the powerdown bench its current while off.
+     - printed figures (vref_start_charge_pc and the others); the datasheet follows with the macromodel's repair
+   * - R5-15
+     - serious
+     - Switching m7's gate line between vdd and pbias collapses the bias.
+     - m7's gates stay on pbias, and m7 is cut at its sources by an 80 um PMOS with its gate on run_b.
+     - start_overshoot, pulse_overshoot
+   * - R5-16
+     - serious
+     - Released at VREF, FB gives the first stage nothing to correct, so vo1's charge-sharing deficit reaches OUT.
+     - vo1 is preset to a replica of m6's gate voltage in phase 1 with the output stage cut.
+     - start_overshoot, warm_dip
+   * - R5-17
+     - serious
+     - Ending phase 1 on the bias latch's ready node kicks FB at ss_cold, and a clamp window timed from hold lets
+       a cold start overshoot.
+     - Phase 1 ends on a pbias-timed MIM timer (EN to phase 2 in about 100, 145 and 80 ns at tt, ss_cold and
+       ff_hot on the extracted core), and the clamp's timer is held in reset until phase 2.
+     - start_overshoot and wakeup at ss_cold, bursts 1 and 2
+   * - R5-18
+     - moderate
+     - Closing the compensation switch as the vo1 pull-down lets go drains the Miller charge.
+     - The compensation switch closes one chain delay after hold falls (hb_rise), as before.
+     - start_overshoot; pd_hold_charge once hulra_pd is drawn
+   * - R5-20
+     - serious
+     - The cut nodes swing back at phase 2, pulling pbias down 48 mV and vo1 down 134 mV.
+     - m7's cut node is its source, which returns to vdd and lifts pbias as m7's channel forms; a 5 x 5 um MIM
+       from pbias to run_b takes that charge back. m6's channel and the preset's gate take about 60 mV off vo1; a
+       5 x 5 um MIM from a short boost pulse in hulra_pd returns it.
+     - start_overshoot, pulse_overshoot
+   * - R5-21
+     - moderate
+     - The replica of m6's gate sat 35 to 40 mV above vo1's working level and stored a wrong Miller charge.
+     - On this circuit the replica ref sits 10 mV (tt) and 2 mV (ss_cold) above vo1's working level on the
+       schematic. The preset follower itself ends above ref as its current falls (48 mV at ss_cold on the
+       schematic after 110 ns), which the warm start's dip shows; the dip stays within warm_dip.
+     - warm_dip, start_overshoot
+   * - R5-22
+     - moderate
+     - With FB pinned, the tail's start kicks VREF by up to 46 mV through the bench's 1 kOhm.
+     - The burst bench prints the kick at each start; the datasheet states it with the macromodel's repair.
+     - vref_start_excursion_mv (printed)

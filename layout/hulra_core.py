@@ -13,7 +13,7 @@ LAYERS = {
     "capm": (89, 44),
 }
 LABEL = (70, 5)
-PORTS = ["vdd", "vss", "hold", "hold_b", "inp", "inn", "out", "vo1", "cc_in"]
+PORTS = ["vdd", "vss", "hold", "hold_b", "cc_b", "inp", "inn", "out", "vo1", "cc_in", "run"]
 
 # inner nets that benches probe by name
 NAMED = ["start"]
@@ -25,22 +25,52 @@ PAIR = [
 ]
 
 # met3 buses right of the rows, left to right
-# pbias sits between two vdd buses and nbias between two vss buses, both far from out.
-BUSES = ["vdd", "pbias", "vdd", "vss", "nbias", "vss", "supply", "vss", "source", "start", "ready_b", "hold", "hold_b",
-         "lift", "ref", "open", "closed", "cs", "d1", "vo1", "inn", "inp", "cc_in", "out"]
+# The sequencing lines come first, to keep their wiring short. pbias sits between two vdd
+# buses and nbias between two vss buses, both far from out.
+BUSES = ["hold", "run", "cc_b", "run_b", "start", "hold_b", "ready_b", "load_supply", "vdd", "pbias", "vdd", "vss",
+         "nbias", "vss", "supply", "vss", "sink", "source", "cs", "vo1", "inn", "inp", "cc_in", "out"]
 
-# latch and timer nodes stay off the buses
-# Their tracks join on a short met3 strap over the rows, beside their own capacitor. Wiring
-# on ready slows the start-up latch, which holds the injection on and lifts pbias.
-LOCAL = ["ready", "timer"]
+# nets that stay off the buses
+# Their tracks join on a short met3 strap over the rows, the clamp, phase and latch nodes at
+# their PMOS drain. Wiring on ready slows the start-up latch, which holds the injection on
+# and lifts pbias. Wiring on the phase and window timers lengthens both phases, and wiring
+# on lift slows the vo1 preset. d1 and ref ran beside vo1 all the way to the buses and cost
+# about 0.8 degrees of core_phase_margin, so they join over the mirror row instead.
+LOCAL = ["ready", "timer", "open", "closed", "phase", "phase_b", "preset_gate", "lift", "d1", "ref"]
 
-# supply and output tracks are wide enough for two vias at every join
-WIDE = {"vdd", "vss", "out"}
+# supply, output and output-stage cut tracks are wide enough for two vias at every join
+WIDE = {"vdd", "vss", "out", "sink", "load_supply"}
 
 # bias lines and the rail that must run on both sides of them
 # The clamp's supply floats at vo1 through the clamp device while the window is shut, so
 # ripple coupled onto it reaches vo1; it is shielded like the bias lines.
 SHIELDS = {"pbias": "vdd", "nbias": "vss", "supply": "vss"}
+
+# pbias unit size (w, l)
+UNIT = (5, 1)
+
+# output-stage cut widths in um, drawn as 5 um fingers
+CUTS = {"n": 40, "p": 80}
+
+# MIM sides in um
+SIDES = {"ready": 2.0, "ready_b": 2.0, "timer": 5.0, "phase": 3.0, "kick": 5.0}
+
+# pbias unit islands, left to right, as (source, dummies, groups of (drain, pairs), dummies)
+# The m7 groups sit on islands of their own, since their sources are cut from vdd, with
+# dummies tied wholly to load_supply. The dummy counts hold every device's mean edge
+# stress within 0.1 per um of the others.
+UNITS = [
+    ("load_supply", 3, [("out", 5)], 3),
+    ("vdd", 3, [("nbias", 1), ("cs", 2), ("pbias", 1), ("cs", 2)], 3),
+    ("load_supply", 3, [("out", 5)], 3),
+    ("vdd", 7, [("ready", 1)], 0),
+]
+
+# dummies beyond the clamp replica pair, tied to vdd
+# The replica's two units share their lift drain, so no dummy loads lift, which sets the vo1
+# preset. Four lift-tied dummies beyond a single replica unit had let the start after a long
+# power-down overshoot by about 13 mV more at tt.
+REPLICA_DUMMIES = 3
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -277,73 +307,102 @@ def mim(x, y, size, pitch):
     rect("met4", x + 0.195, y + 0.195, x + size - 0.195, y + size - 0.195)
 
 
-# Draw the pbias units in the vdd n-well with the start-up and clamp PMOS beside them
-# Units pair up on shared drains as (drain, pairs), tail units in the middle. The detector
-# pair ends the units next to the latch logic, to keep ready short, and the bias mirror pair
-# at the other end gets six dummies. The clamp replica xrefp has no partner, so its drain
-# ends the diffusion under six dummies tied to it; fewer leave its edge stress more than
-# 0.1 per um from the tail's.
+# Build an output-stage cut as 5 um fingers between alternate source and drain columns
+def cut(kind, gate, source, drain):
+    fingers = round(CUTS[kind] / 5)
+    return (kind, 5, 0.15, [gate] * fingers, [(source, drain)[k % 2] for k in range(fingers + 1)])
+
+
+# Build the pbias unit islands from UNITS
+# Units pair up on shared drains, and each island ends in dummies tied to its source. The
+# clamp replica pair xrefpa and xrefpb ends the last island.
+def unit_islands():
+    islands = []
+    for source, left, groups, right in UNITS:
+        gates, columns = [source] * left, [source] * (left + 1)
+        for drain, pairs in groups:
+            gates += ["pbias"] * 2 * pairs
+            columns += [drain, source] * pairs
+        islands.append(["p", *UNIT, gates + [source] * right, columns + [source] * right])
+    islands[-1][3] += ["pbias"] * 2 + ["vdd"] * REPLICA_DUMMIES
+    islands[-1][4] += ["lift", "vdd"] + ["vdd"] * REPLICA_DUMMIES
+    return [tuple(island) for island in islands]
+
+
+# Draw the pbias units in the vdd n-well with the start-up, clamp and phase PMOS beside them
+# The load groups flank the tail and bias mirror, and the detector pair ends the units
+# next to the latch logic, to keep ready short.
 # Drains are contacted only at their far end from the gate contacts, because li and met1
 # along the whole finger coupled pbias to out and cs and cost about 0.5 dB of psrr_1meg.
 # The few um of diffusion left in series are harmless in a current source's drain. The
 # window switch ends the row, so its floating supply drain runs little wire over the well.
 def pmos_rows():
-    units = [("nbias", 1), ("out", 5), ("cs", 2), ("pbias", 1), ("cs", 2), ("out", 5), ("ready", 1)]
-    gates, columns = ["vdd"] * 6, ["vdd"] * 7
-    for drain, pairs in units:
-        gates += ["pbias"] * 2 * pairs
-        columns += [drain, "vdd"] * pairs
-    gates += ["pbias"] + ["lift"] * 6
-    columns += ["lift"] * 7
-    below = Channel(0.71, ["vdd", "out", "cs", "lift", "ready_b", "start", "open", "closed", "vss", "supply", "vss",
-                           "nbias", "vss", "vdd", "pbias", "vdd", "ready", "timer"])
+    below = Channel(0.71, ["vdd", "out", "cs", "load_supply", "ready_b", "start", "open", "closed", "run", "run_b",
+                           "vss", "supply", "vss", "nbias", "vss", "vdd", "pbias", "vdd", "lift", "ready", "timer",
+                           "phase_b", "preset_gate", "phase"])
     y = below.top + 0.5
-    terminals, right = row(0.0, y, True, [
-        ("p", 5, 1, gates, columns),
+    short = {"out", "cs", "nbias", "ready", "lift", "supply", "timer", "phase"}
+    terminals, units_end = row(0.0, y, True, unit_islands(), short=short)
+
+    # latch logic, then the clamp and phase logic, the load cut and the window switch
+    found, right = row(units_end + 0.7, y, True, [
         ("p", 0.84, 0.15, ["ready", "hold", "ready"], ["ready_b", "vdd", None, "start"]),
-        ("p", 1, 0.15, ["hold_b"], ["vdd", "pbias"]),
         ("p", 1, 4, ["pbias"], ["vdd", "timer"]),
-        ("p", 0.84, 1, ["timer"], ["vdd", "open"]),
-        ("p", 0.84, 0.25, ["open"], ["vdd", "closed"]),
+        ("p", 1, 0.15, ["hold_b"], ["vdd", "pbias"]),
+        ("p", 0.84, 1, ["phase", "timer"], ["phase_b", "vdd", "open"]),
+        ("p", 0.84, 0.25, ["run"], ["lift", "preset_gate"]),
+        ("p", 0.84, 0.25, ["open", "run"], ["closed", "vdd", "closed"]),
+        ("p", 2, 0.25, ["phase_b", "run"], ["run", "vdd", "run_b"]),
+        ("p", 1, 2, ["pbias"], ["vdd", "phase"]),
+        cut("p", "run_b", "vdd", "load_supply"),
         ("p", 4, 0.25, ["closed"], ["vdd", "supply"]),
-    ], short={"out", "cs", "nbias", "ready", "lift", "supply", "timer"})
+    ], short=short)
+    terminals += found
     ties = [x for net, x, _, side in terminals if net == "vdd" and side < 0]
     connect(tap_strip(-0.5, right + 0.5, 0.0, "n", "vdd", 1, ties), below, 1)
 
     # a second n-tap over the gates keeps every P-diffusion within latch-up reach; it is
     # tied only between the wide units' gates, where the stubs have room
-    above = Channel(y + 6.9, ["vdd", "pbias", "vdd", "hold", "ready", "hold_b", "lift", "closed", "timer", "open"])
-    units_end = len(gates) + len(columns) * 0.29
+    above = Channel(y + 6.9, ["load_supply", "vdd", "pbias", "vdd", "lift", "hold", "ready", "hold_b", "open",
+                              "phase_b", "run_b", "closed", "timer", "run", "phase"])
     ties = [x for x in ties if x < units_end]
     connect(tap_strip(-0.5, right + 0.5, y + 5.9, "n", "vdd", 1, ties), above, 1)
 
     # run the well on under the pbias gate track, so that its shields include the well below
-    rect("nwell", -0.8, -0.3, right + 0.8, above.y[2] + 0.6)
+    rect("nwell", -0.8, -0.3, right + 0.8, above.y[above.nets.index("pbias") + 1] + 0.6)
     connect(terminals, below, -1)
     connect(terminals, above, 1)
-    drains = {net: x for net, x, _, side in terminals if net in LOCAL and side < 0}
+    drains = {}
+    for net, x, _, side in terminals:
+        if net in LOCAL and side < 0:
+            drains.setdefault(net, x)
     return [below, above], right, drains
 
 
-# Draw the NMOS rows inside a vss ring: the start-up and clamp logic, the bias, then the
-# mirror load beside the second stage and the clamp's replica
-def nmos_rows(bottom):
-    below = Channel(bottom + 0.8, ["vdd", "ready_b", "hold", "start", "open", "timer", "ready"])
+# Draw the NMOS rows inside a vss ring: the start-up, clamp and phase logic, the bias, then
+# the mirror load beside the second stage, its cut, the m6 replica and the clamp devices
+def nmos_rows(bottom, ready_x, width):
+    below = Channel(bottom + 0.8, ["vdd", "ready_b", "run_b", "hold", "phase_b", "start", "open", "cc_b", "timer",
+                                   "run", "phase", "ready"])
     y = below.top + 0.8
 
     # the re-arm chain, latch logic and keeper meet on their ready columns, under the detector
-    startup, startup_end = row(4.0, y, False, [
+    startup, startup_end = row(ready_x - 46.455, y, False, [
         ("n", 0.42, 8, ["vdd"] * 5, ["vss", None, None, None, None, "ready"]),
         ("n", 0.42, 0.15, ["hold", "ready", "hold", "ready"], ["ready", "vss", "start", "vss", "ready_b"]),
         ("n", 0.42, 8, ["ready_b"] * 2, ["ready", None, "vss"]),
         ("n", 1, 0.15, ["hold"], ["vss", "nbias"]),
         ("n", 0.42, 2, ["start"], ["vss", "pbias"]),
-        ("n", 0.42, 0.15, ["hold", "hold", "start", "open"], ["lift", "vss", "timer", "vss", "closed"]),
-        ("n", 0.42, 1, ["timer"], ["vss", "open"]),
+        ("n", 0.42, 0.15, ["hold", "run_b", "start", "run", "hold", "cc_b", "start"],
+         ["lift", "vss", "timer", "vss", "preset_gate", "vss", "phase", "vss"]),
+        ("n", 0.42, 1, ["timer", "phase"], ["open", "vss", "phase_b"]),
+        ("n", 0.84, 0.15, ["open", "run"], ["closed", None, "vss"]),
+        ("n", 1, 0.15, ["phase_b", "run"], ["run", "vss", "run_b"]),
     ])
     connect(startup, below, -1)
-    middle = Channel(y + 1 + 0.5, ["ready", "timer", "start", "ready_b", "lift", "closed", "open", "vss", "nbias",
-                                   "vss", "vdd", "pbias", "vdd", "vss", "nbias", "vss", "source"])
+    middle = Channel(y + 1 + 0.5, ["ready", "phase", "run", "timer", "closed", "start", "preset_gate", "open",
+                                   "phase_b", "run_b", "ready_b", "lift", "vss", "nbias", "vss", "vdd", "pbias", "vdd",
+                                   "vss", "nbias", "vss", "source"])
     connect(startup, middle, 1)
 
     # bias NMOS as B B A B B on three diffusions, over a p-tap that keeps it within latch-up reach
@@ -359,29 +418,39 @@ def nmos_rows(bottom):
     ], short={"pbias"})
     ties = [x for net, x, _, side in bias if net == "vss" and side < 0]
     connect(bias, middle, -1)
-    gates = Channel(y + 4 + 0.8, ["source", "vss", "nbias", "vss", "d1", "vo1", "ref", "lift"])
+    gates = Channel(y + 4 + 0.8, ["source", "vss", "nbias", "vss", "run", "preset_gate", "sink", "d1", "vo1", "ref",
+                                  "lift"])
     connect(bias, gates, 1)
 
-    # mirror load as A A B B B B A A between vss dummies, m6 at the same orientation, then
-    # the m6 replica and the clamp devices
+    # mirror load as A A B B B B A A between vss dummies, m6 at the same orientation between
+    # sink dummies, its cut, then the m6 replica, the clamp device and the vo1 preset
     # Each half is two 5 um fingers on a shared drain, so the row ends in vss columns. Dummies
     # tied to d1 at the ends loaded the mirror pole and cost about 0.8 dB of psrr_1meg.
     y = gates.top + 0.8
-    mirror, mirror_end = row(0.0, y, False, [
+    mirror, load_end = row(0.0, y, False, [
         ("n", 5, 4, ["vss"] + ["d1"] * 8 + ["vss"],
          ["vss", "vss", "d1", "vss", "vo1", "vss", "vo1", "vss", "d1", "vss", "vss"]),
-        ("n", 6.75, 1.5, ["vss"] + ["vo1"] * 10 + ["vss"], ["vss"] * 2 + ["out", "vss"] * 5 + ["vss"]),
-        ("n", 3.75, 1.5, ["ref"], ["vss", "ref"]),
-        ("n", 4, 1, ["lift"], ["ref", "lift"]),
-        ("n", 1, 1, ["lift"], ["vo1", "supply"]),
     ])
+    found, mirror_end = row(load_end + 0.7, y, False, [
+        ("n", 6.75, 1.5, ["sink"] + ["vo1"] * 10 + ["sink"], ["sink"] * 2 + ["out", "sink"] * 5 + ["sink"]),
+        cut("n", "run", "vss", "sink"),
+        ("n", 3.75, 1.5, ["ref"] * 2, ["vss", "ref", "vss"]),
+        ("n", 4, 1, ["lift"] * 2, ["ref", "lift", "ref"]),
+        ("n", 1, 1, ["lift"], ["vo1", "supply"]),
+        ("n", 4, 1, ["preset_gate"] * 2, ["out", "vo1", "out"]),
+    ])
+
+    # join d1 in the gap after the mirror load and ref at the replica's drain
+    joins = {"d1": load_end + 0.35, "ref": [x for net, x, _, side in found if net == "ref" and side > 0][0]}
+    mirror += found
     connect(mirror, gates, -1)
-    drains = Channel(y + 6.75 + 1.4, ["vss", "d1", "vo1", "ref", "lift", "vss", "supply", "vss", "out"])
+    drains = Channel(y + 6.75 + 1.4, ["vss", "sink", "d1", "vo1", "ref", "lift", "vss", "supply", "vss", "out"])
     connect(mirror, drains, 1)
 
     # run the p-taps across the whole ring, below the bias and above the mirror row, to keep
     # every N-diffusion within latch-up reach
-    right = max(startup_end, bias_end, mirror_end)
+    # The ring runs on under the end of the PMOS row, where the phase capacitor ties to it.
+    right = max(startup_end, bias_end, mirror_end, width)
     connect(tap_strip(-0.3, right + 1.0, middle.top + 0.4, "p", "vss", -1, ties), middle, -1)
 
     # lay an n-well tied to vdd under the pbias track and its shields, so that the track's
@@ -393,7 +462,7 @@ def nmos_rows(bottom):
     ties = [x for net, x, _, side in mirror if net == "vss" and side > 0]
     connect(tap_strip(-0.3, right + 1.0, y + 7.25, "p", "vss", 1, ties), drains, 1)
     ring(-1.2, bottom, right + 1.2, drains.top + 0.8, "p")
-    return [below, middle, gates, drains], right, drains.top + 0.8
+    return [below, middle, gates, drains], right, drains.top + 0.8, joins
 
 
 # Draw the input pair in its own n-well, one row of dummies on every side, inside a vss
@@ -496,15 +565,20 @@ def passives():
     rect("met4", units[1] + size - 1.0, tails[1] - 0.3, strips[1][0], tails[1] + 0.3)
 
     # latch capacitor from vdd to ready_b, top plate first
-    x, y = high + 3.0, resistor_top - 20
-    mim(x, y, 2.0, 0.4)
-    rect("met3", x + 2.2, y - 0.4, x + 3.4, y + 0.8)
-    vias("via2", x + 2.9, y + 0.2, "ready_b")
-    wires.append(("ready_b", y + 0.2, x + 2.9))
-    rect("met4", x + 0.7, y + 1.8, x + 1.3, y + 5.0)
-    via_stack(x + 1.0, y + 4.7, 2, 4, True)
-    wires.append(("vdd", y + 4.7, x + 1.0))
-    return wires, x + 5.4
+    x = high + 3.0
+    wires += bused_mim(x, resistor_top - 20, SIDES["ready_b"], "vdd", "ready_b")
+    return wires, x + SIDES["ready_b"] + 3.4
+
+
+# Draw a MIM whose plates leave on met2 wires to the buses, the bottom plate's on the right
+# and the top plate's above, and return the wires
+def bused_mim(x, y, side, top_net, bottom_net):
+    mim(x, y, side, 0.4 if side < 3 else 0.8)
+    rect("met3", x + side + 0.2, y - 0.4, x + side + 1.4, y + 0.8)
+    vias("via2", x + side + 0.9, y + 0.2, bottom_net)
+    rect("met4", x + 0.7, y + side - 0.2, x + 1.3, y + side + 3.0)
+    via_stack(x + 1.0, y + side + 2.7, 2, 4, True)
+    return [(bottom_net, y + 0.2, x + side + 0.9), (top_net, y + side + 2.7, x + 1.0)]
 
 
 # Run the tracks and wires to the buses, and label the ports on the buses
@@ -564,20 +638,23 @@ def strap(channels, net, x):
     rect("met3", x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
 
 
-# Draw the latch and timer capacitors between the PMOS and NMOS rows, left of the ready strap
-# Both sit above the n-well and clear of every met2 track, and their bottom plates tie to
-# the vss ring just above them. Their top plates reach the straps on met4.
-def local_capacitors(low, ring_y, ready_x, timer_x):
-    for left, side, net_x, join_y in ((ready_x - 3.8, 2.0, ready_x, low + 1.0),
-                                      (ready_x - 9.6, 4.0, timer_x, low + 3.5)):
+# Draw the latch, timer and phase capacitors between the PMOS and NMOS rows
+# Each is (left edge, side, x of its strap, height of the met4 join above low). They sit
+# above the n-well, and their bottom plates tie to the vss ring just above them. Their top
+# plates reach the straps on met4. A strap must keep 1.34 um from a capacitor (capm.11), and
+# one across the bottom plate's tie would short it to vss.
+def local_capacitors(low, ring_y, capacitors, straps):
+    for left, side, net_x, join in capacitors:
+        near = [x for x in straps if left - 1.6 < x < left + side + 1.6]
+        assert not near, f"strap at x = {near} over the capacitor at x = {left}"
         mim(left, low, side, 0.4 if side < 3 else 0.8)
         centre = left + side / 2
         rect("met3", centre - 0.3, low + side, centre + 0.3, ring_y + 0.3)
         square("via2", centre, ring_y, 0.2)
         rect("met2", centre - 0.3, ring_y - 0.3, centre + 0.3, ring_y + 0.3)
         square("via1", centre, ring_y, 0.15)
-        rect("met4", centre, join_y - 0.3, net_x + 0.3, join_y + 0.3)
-        square("via3", net_x, join_y, 0.2)
+        rect("met4", min(centre, net_x - 0.3), low + join - 0.3, max(centre, net_x + 0.3), low + join + 0.3)
+        square("via3", net_x, low + join, 0.2)
 
 
 # Tie a ring to the tracks of its net that cross its right side
@@ -591,7 +668,7 @@ def tie_ring(channels, x, net):
 def build():
     pmos_channels, pmos_end, drains = pmos_rows()
     ring_y = pmos_channels[-1].top + 1.4
-    nmos_channels, nmos_end, nmos_top = nmos_rows(ring_y)
+    nmos_channels, nmos_end, nmos_top, joins = nmos_rows(ring_y, drains["ready"], pmos_end)
     pair_channels, pair_ring, pair_tie = input_pair(nmos_top + 2.5, nmos_end / 2)
     channels = pmos_channels + nmos_channels + pair_channels
     for channel in channels:
@@ -599,13 +676,24 @@ def build():
     tie_ring(nmos_channels, nmos_end + 1.2, "vss")
     tie_ring(pair_channels, pair_ring, "cs")
 
-    # join the latch and timer nodes locally, at the detector and timer current-source drains
-    local = pmos_channels + nmos_channels
-    for net in LOCAL:
-        strap(local, net, drains[net])
-    local_capacitors(pmos_channels[-1].y[2] + 0.8, ring_y, drains["ready"], drains["timer"])
+    # join the local nets on their straps
+    for net, x in (drains | joins).items():
+        strap(channels, net, x)
+
+    # place the latch and timer capacitors left of their straps and the phase one right of its own
+    above = pmos_channels[-1]
+    ready, timer, phase = drains["ready"], drains["timer"], drains["phase"]
+    local_capacitors(above.y[above.nets.index("pbias") + 1] + 0.8, ring_y, [
+        (ready - 1.8 - SIDES["ready"], SIDES["ready"], ready, SIDES["ready"] / 2),
+        (timer - 1.8 - SIDES["timer"], SIDES["timer"], timer, SIDES["timer"] / 2),
+        (phase + 1.8, SIDES["phase"], phase, SIDES["phase"] / 2),
+    ], list(drains.values()))
     wires, passives_end = passives()
-    buses(channels, wires + [pair_tie], max(pmos_end, nmos_end, passives_end) + 4.0)
+    spine = max(pmos_end, nmos_end, passives_end) + 4.0
+
+    # place the pbias kick capacitor under the rows, next to its buses
+    wires += bused_mim(spine - SIDES["kick"] - 4.0, -18.0, SIDES["kick"], "pbias", "run_b")
+    buses(channels, wires + [pair_tie], spine)
 
 
 def main():

@@ -87,6 +87,36 @@ def maximum(t, v, t0, t1):
     return float(np.max(_window(t, v, t0, t1)[1]))
 
 
+def integral(t, v, t0, t1):
+    """Trapezoidal integral of v over [t0, t1]."""
+    t, v = _waveform(t, v)
+    times, values = _window(t, v, t0, t1)
+    return float(np.trapezoid(values, times))
+
+
+def excursion(t, v, t0, t1, reference):
+    """Deviation of v from reference with the larger magnitude over [t0, t1], sign kept."""
+    high = maximum(t, v, t0, t1) - reference
+    low = minimum(t, v, t0, t1) - reference
+    return high if abs(high) >= abs(low) else low
+
+
+def overshoot(t, v, start, stop, final_window, expected, expected_band):
+    """Peak of v over [start, stop] above the higher of v at start and its final value, never negative.
+
+    The final value is the mean of v over the last final_window before stop. A start from above its final value
+    is read from its own level, so it counts any rise and reads zero when it falls cleanly. NotSettled is raised
+    unless the final value lies within expected_band of expected.
+    """
+    t, v = _waveform(t, v)
+    start, stop = _check_window(t, start, stop)
+    final = average(t, v, max(start, stop - final_window), stop)
+    if abs(final - expected) > expected_band:
+        raise NotSettled(f"final value {final:.6g} is not within {expected_band:.3g} of the expected {expected:.6g}")
+    reference = max(value_at(t, v, start), final)
+    return max(maximum(t, v, start, stop) - reference, 0.0)
+
+
 def settling_time(t, v, start, stop, band, expected, expected_band):
     """Time from start after which v stays within band of its final value until stop.
 

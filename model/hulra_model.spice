@@ -8,7 +8,7 @@
 
 .subckt hulra_amp VDD VSS EN VREF OUT FB INN
 nbuffer VDD VSS EN VREF INN OUT div_low hulra_macro
-xdiv OUT FB div_low VSS hulra_div
+xdiv OUT FB FB div_low VSS hulra_div
 cw_fb FB VSS 30f
 cw_inn INN VSS 20f
 cw_div_low div_low VSS 20f

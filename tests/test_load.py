@@ -125,6 +125,25 @@ def test_load_shift_counts_ringing():
     assert shift[75] == pytest.approx(SLOPE * 75 * 1e3, rel=1e-3)
 
 
+@pytest.mark.parametrize("bumps, expected", [
+    (((0.1e-6, 6e-3), (0.3e-6, -4e-3)), 7),
+    (((0.1e-6, -4e-3), (0.3e-6, 6e-3)), 7),
+    (((0.1e-6, -8e-3), (0.3e-6, 3e-3)), -7),
+    (((0.1e-6, 3e-3), (0.3e-6, -8e-3)), -7),
+], ids=["high_first", "high_last", "low_first", "low_last"])
+def test_load_shift_keeps_the_larger_side(bumps, expected):
+    # Bumps of 50 ns sit in the last 0.5 us of the 100 uA plateau, on a settled shift of 1 mV.
+    chosen = load_transient()
+    time, out = chosen.vectors["time"], chosen.vectors["v(out)"]
+    plateau_end = FIRST_STEP + (len(LEVELS) - 1) * LEVEL_PERIOD + RAMP + PLATEAU
+    for offset, height in bumps:
+        moment = plateau_end - load.LEVEL_WINDOW + offset
+        out[(time > moment) & (time < moment + 50e-9)] += height
+    shift, _ = load.shifts(chosen)
+    assert shift[100] == pytest.approx(expected, rel=1e-3)
+    assert shift[75] == pytest.approx(SLOPE * 75 * 1e3, rel=1e-3)
+
+
 def test_load_dead_output_is_nan():
     shift, _ = load.shifts(load_transient(slope=0, unloaded=0.0))
     assert all(math.isnan(value) for value in shift.values())
@@ -192,17 +211,17 @@ KICKS = 5
 TAIL = 3e-6
 
 
-def kick_run(rate, tau=TAU, unloaded=0.9, times=None):
-    """OUT dropping by KICK_DROP at each kick and recovering with tau."""
+def kick_run(rate, tau=TAU, unloaded=0.9, times=None, drops=None):
+    """OUT dropping by KICK_DROP, or by each of drops, at each kick and recovering with tau."""
     period = 1 / rate
     moments = times if times is not None else KICK_START + period * np.arange(KICKS)
     time = np.arange(0, moments[-1] + TAIL, STEP / 4)
     share = np.zeros_like(time)
     out = np.full_like(time, unloaded)
-    for moment in moments:
+    for moment, drop in zip(moments, drops or [KICK_DROP] * len(moments)):
         share[(time >= moment) & (time < moment + KICK_WIDTH)] = 1.0
         after = time >= moment
-        out[after] -= KICK_DROP * np.exp(-(time[after] - moment) / tau)
+        out[after] -= drop * np.exp(-(time[after] - moment) / tau)
     return plot_of("Transient Analysis", {"time": time, "v(en)": enable(time), "v(out)": out,
                                           "v(vref)": np.full_like(time, 0.6), "v(share)": share})
 
@@ -231,6 +250,31 @@ def test_kick_highest_rate():
     assert kick.highest_rate(trains[::-1]) == 1
     assert math.isnan(kick.highest_rate([{"rate_mhz": 0.1, "error_mv": 2.5}]))
     assert math.isnan(kick.highest_rate([{"rate_mhz": 0.1, "error_mv": float("nan")}, {"rate_mhz": 1, "error_mv": 0.1}]))
+
+
+@pytest.mark.parametrize("drops", [(0.12, 0.1, 0.1, 0.1, 0.08), (0.08, 0.1, 0.1, 0.1, 0.12), (0.1, 0.1, 0.12, 0.08, 0.1)],
+                         ids=["first", "last", "middle"])
+def test_kick_dip_is_the_deepest_kick(drops):
+    found = kick.train(kick_run(1e6, drops=list(drops)))
+    assert found["dip_mv"] == pytest.approx(120, rel=0.01)
+
+
+@pytest.mark.parametrize("errors", [(1.5e-3, 0.7e-3), (0.7e-3, 1.5e-3)], ids=["early", "late"])
+def test_kick_error_is_the_worst_ahead_of_a_kick(errors):
+    chosen = kick_run(1e6)
+    time, out = chosen.vectors["time"], chosen.vectors["v(out)"]
+    for moment, error in zip(KICK_START + np.array([1e-6, 3e-6]), errors):
+        out[(time > moment - 50e-9) & (time < moment)] += error
+    assert kick.train(chosen)["error_mv"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_kick_refuses_a_train_that_never_reaches_out():
+    with pytest.raises(MeasureError, match="kick 1 at 1 MHz moves OUT by 0 mV"):
+        kick.train(kick_run(1e6, drops=[0.0] * KICKS))
+    with pytest.raises(MeasureError, match="kick 3 at 1 MHz"):
+        kick.train(kick_run(1e6, drops=[0.1, 0.1, 0.0, 0.1, 0.1]))
+    with pytest.raises(MeasureError, match="kick 5 at 20 MHz"):
+        kick.train(kick_run(20e6, drops=[0.1, 0.1, 0.1, 0.1, 0.005]))
 
 
 def test_kick_dead_output_is_nan():

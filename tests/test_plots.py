@@ -19,7 +19,7 @@ SAMPLES = 30
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 NETLISTS = ("hulra_core.spice", "hulra_div.schematic.spice", "hulra_pd.schematic.spice")
 
-PULSES = [(12e-6, 16e-6), (21e-6, 25e-6), (30e-6, 34e-6)]
+PULSES = [(12e-6, 16e-6), (21e-6, 25e-6), (30e-6, 34e-6), (39e-6, 43e-6)]
 TAU = 50e-9
 LAG = 0.1e-6
 FREQ = np.logspace(1, 9, 401)
@@ -54,11 +54,11 @@ def run_folder(folder):
 
 
 def burst_columns():
-    """First-order starts from 0 V in bursts 1 and 2, and the held rail before burst 3.
+    """First-order starts from 0 V in bursts 1 and 2, the held rail in burst 3, and burst 4 from 0.99 V.
 
     OUT lets go LAG after EN falls, as the switches do, so that the end of each burst is settled.
     """
-    time = np.arange(0, 35e-6, 2e-9)
+    time = np.arange(0, 43.6e-6, 2e-9)
     enable, out = np.zeros_like(time), np.zeros_like(time)
     for rise, fall in PULSES:
         enable[(time >= rise) & (time < fall)] = 1.8
@@ -66,7 +66,11 @@ def burst_columns():
         inside = (time >= rise) & (time < fall + LAG)
         out[inside] = 0.9 * (1 - np.exp(-(time[inside] - rise) / TAU))
     out[time >= PULSES[1][1]] = 0.9
-    return {"time": time, "v(en)": enable, "v(out)": out, "v(vref)": np.full_like(time, 0.6)}
+    out[(time >= 34.6e-6) & (time < PULSES[3][0] + LAG)] = 0.99
+    pull = np.where((time >= 16.6e-6) & (time < 20.5e-6), 1.0, 0.0)
+    hold = np.where((time >= 34.6e-6) & (time < 38.5e-6), 1.0, 0.0)
+    return {"time": time, "v(en)": enable, "v(out)": out, "v(vref)": np.full_like(time, 0.6), "v(pull)": pull,
+            "v(long)": hold, "i(vvref)": np.zeros_like(time)}
 
 
 def loop_columns():

@@ -5,7 +5,8 @@ import pytest
 
 from measure import MeasureError, NotSettled
 from measure.raw import read_plot, vector
-from measure.transient import average, crossings, maximum, minimum, settling_time, value_at
+from measure.transient import (average, crossings, excursion, integral, maximum, minimum, overshoot,
+                               settling_time, value_at)
 
 TAU = 1e-6
 STEP = 0.9
@@ -134,3 +135,58 @@ def test_average_is_trapezoidal():
     assert average(t, v, 0.5, 1.0) == pytest.approx(1.5)
     with pytest.raises(MeasureError, match="empty"):
         average(t, v, 2.0, 2.0)
+
+
+def test_integral_is_trapezoidal():
+    t = np.array([0.0, 1.0, 3.0])
+    v = np.array([0.0, 2.0, 2.0])
+    assert integral(t, v, 0.0, 3.0) == pytest.approx(5.0)
+    assert integral(t, v, 0.5, 2.0) == pytest.approx(0.75 + 2.0)
+
+
+@pytest.mark.parametrize("first, second, expected", [(6e-3, -4e-3, 6e-3), (-4e-3, 6e-3, 6e-3),
+                                                     (-8e-3, 3e-3, -8e-3), (3e-3, -8e-3, -8e-3)])
+def test_excursion_keeps_the_larger_side(first, second, expected):
+    t = np.linspace(0, 4e-6, 4001)
+    v = 0.6 + np.where((t > 1e-6) & (t < 1.1e-6), first, 0.0) + np.where((t > 2e-6) & (t < 2.1e-6), second, 0.0)
+    assert excursion(t, v, 0.5e-6, 3e-6, 0.6) == pytest.approx(expected, rel=1e-9)
+    assert excursion(t, v, 1.5e-6, 3e-6, 0.6) == pytest.approx(second, rel=1e-9)
+
+
+# Overshoot
+
+def moves(points, begin, tau=50e-9):
+    """A waveform from begin that approaches each (moment, level) with tau from that moment on."""
+    t = np.linspace(0, 3e-6, 30001)
+    v = np.full_like(t, begin)
+    value = begin
+    for (moment, level), (end, _) in zip(points, points[1:] + [(np.inf, None)]):
+        inside = (t >= moment) & (t < end)
+        v[inside] = level + (value - level) * np.exp(-(t[inside] - moment) / tau)
+        value = level + (value - level) * np.exp(-(min(end, t[-1]) - moment) / tau)
+    return t, v
+
+
+def test_overshoot_of_a_start_held_high():
+    # held 5 mV high, peaks at 0.96 V and settles from above
+    t, v = moves([(1.1e-6, 0.96), (1.5e-6, 0.9)], 0.905)
+    assert overshoot(t, v, 1e-6, 3e-6, 0.1e-6, 0.9, 0.015) == pytest.approx(55e-3, rel=0.01)
+
+
+def test_overshoot_of_a_clean_fall_from_above():
+    t, v = moves([(1.1e-6, 0.9)], 0.99)
+    assert overshoot(t, v, 1e-6, 3e-6, 0.1e-6, 0.9, 0.015) == 0.0
+
+
+def test_overshoot_of_a_start_from_below():
+    t, v = moves([(1.1e-6, 0.93), (1.8e-6, 0.9)], 0.0)
+    assert overshoot(t, v, 1e-6, 3e-6, 0.1e-6, 0.9, 0.015) == pytest.approx(30e-3, rel=0.01)
+    assert overshoot(t, v, 2e-6, 3e-6, 0.1e-6, 0.9, 0.015) < 1e-6
+
+
+def test_overshoot_of_a_dead_output_is_refused():
+    t = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(NotSettled, match="final value 0 is not within"):
+        overshoot(t, np.zeros(t.size), 1e-6, 3e-6, 0.1e-6, 0.9, 0.015)
+    with pytest.raises(MeasureError, match="outside the run"):
+        overshoot(t, np.full(t.size, 0.9), 1e-6, 4e-6, 0.1e-6, 0.9, 0.015)

@@ -13,6 +13,9 @@ REFERENCE_WINDOW = 0.3e-6
 LEAD = 2e-9
 # Kicks whose spacing differs by more than this share from the mean are not one rate.
 SPACING_TOLERANCE = 0.01
+# A 1 pF sampler at 0 V takes about 80 mV from the 10 pF rail, so a kick that moves OUT by less than this never
+# reached it.
+LEAST_KICK = 10e-3
 
 
 def kick_times(time, share):
@@ -58,6 +61,14 @@ def train(chosen):
         print(f"kicks at {rate / 1e6:g} MHz: unloaded OUT {reference:.4f} V is not within "
               f"{EXPECTED_BAND * 1e3:g} mV of {target:.4f} V")
         return found
+
+    # Refuse a kick that never reached OUT
+    ends = [kick - LEAD for kick in kicks[1:]] + [float(time[-1])]
+    for number, (kick, end) in enumerate(zip(kicks, ends), start=1):
+        drop = transient.value_at(time, out, kick - LEAD) - transient.minimum(time, out, kick, end)
+        if drop < LEAST_KICK:
+            raise MeasureError(f"kick {number} at {rate / 1e6:g} MHz moves OUT by {drop * 1e3:.3g} mV, "
+                               f"less than {LEAST_KICK * 1e3:g} mV, so the sampler never reached OUT")
 
     # Read the dip, the recovery and the error ahead of each later kick
     found["dip_mv"] = (reference - transient.minimum(time, out, kicks[0], float(time[-1]))) * 1e3

@@ -42,13 +42,6 @@ def levels(time, load):
     return found
 
 
-def worst_excursion(time, out, begin, end, reference):
-    """Deviation of OUT from reference with the largest magnitude over [begin, end], sign kept."""
-    high = transient.maximum(time, out, begin, end) - reference
-    low = transient.minimum(time, out, begin, end) - reference
-    return high if abs(high) >= abs(low) else low
-
-
 def shifts(chosen):
     """Shift of OUT in mV at each load level, and OUT's mean and peak-to-peak at each level, keyed by the level in uA."""
     time, enable, out, vref, load = vectors(chosen, "time", "v(en)", "v(out)", "v(vref)", "v(load)")
@@ -75,7 +68,7 @@ def shifts(chosen):
 
         # Read the settled shift
         begin = plateau_end - LEVEL_WINDOW
-        shift[level] = worst_excursion(time, out, begin, plateau_end, reference) * 1e3
+        shift[level] = transient.excursion(time, out, begin, plateau_end, reference) * 1e3
         spread = transient.maximum(time, out, begin, plateau_end) - transient.minimum(time, out, begin, plateau_end)
         loaded[level] = (transient.average(time, out, begin, plateau_end), spread)
     return shift, loaded

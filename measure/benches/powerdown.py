@@ -1,13 +1,17 @@
-"""Supply current while powered down."""
+"""Supply and reference current while powered down."""
 
-from measure.benches.common import run, supply_current
+from measure import transient
+from measure.benches.common import run, supply_current, vectors
 
 # Average over the last 10 us of 20 us with EN low, after the supply ramp has settled.
 WINDOW = (10e-6, 20e-6)
 
 
 def figures(chosen):
-    return {"ipd_na": supply_current(chosen, WINDOW) * 1e9}
+    time, reference = vectors(chosen, "time", "i(vvref)")
+    # A positive ipd_vref_na is current that VREF supplies into the buffer.
+    return {"ipd_na": supply_current(chosen, WINDOW) * 1e9,
+            "ipd_vref_na": -transient.average(time, reference, *WINDOW) * 1e9}
 
 
 def main():

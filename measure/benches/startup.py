@@ -1,7 +1,9 @@
 """Bias start-up after power-up, after EN rises and after a supply dip."""
 
+import numpy as np
+
 from measure import MeasureError, NotSettled, transient
-from measure.benches.burst import GAIN, rise_above_final
+from measure.benches.burst import GAIN, start_overshoot
 from measure.benches.common import run, vectors
 
 # Every PMOS of the core is a pbias unit, so its supply current is a fixed multiple of the bias current.
@@ -12,7 +14,13 @@ SETTLE_SHARE = 0.1
 END_WINDOW = 0.2e-6
 # The start net is a port of the core's bias and clamp, so it has this name in the schematic and the extraction.
 START_GATE = "v(xcore.start)"
-STARTS = ("power-up with EN high", "EN rising after the supply", "supply dip with EN high")
+# The power-up is judged from the supply's floor on, since below it the pair has no headroom and OUT follows VDD.
+# A corner whose supply is the floor itself is judged from just short of its level.
+SUPPLY_FLOOR = 1.62
+FLOOR_SHARE = 0.999
+# VDD - OUT is read from this share of the supply's level on, since both start at 0 V.
+MARGIN_FROM = 0.1
+STARTS = ("power-up with EN high, from VDD reaching 1.62 V", "EN rising after the supply", "supply dip with EN high")
 
 
 def starts(time, supply, enable):
@@ -31,9 +39,21 @@ def starts(time, supply, enable):
     return [(rises[0], enable_falls[0]), (later[0], dips[0]), (rises[1], float(time[-1]))]
 
 
+def floor_time(time, supply):
+    """First moment the supply reaches SUPPLY_FLOOR, or FLOOR_SHARE of its level where that is lower."""
+    level = float(supply.max())
+    moments = transient.crossings(time, supply, min(SUPPLY_FLOOR, FLOOR_SHARE * level), "rise")
+    if moments.size == 0:
+        raise MeasureError("the supply never reaches its floor")
+    return float(moments[0])
+
+
 def out_windows(time, supply, enable):
-    """(start, end) over which OUT is watched in each start: from the run's beginning, from EN rising, and from the supply's return."""
+    """(start, end) over which OUT is watched in each start: from the supply's floor, from EN rising, and from the supply's return."""
     (_, first_end), (later, second_end), (_, third_end) = starts(time, supply, enable)
+    floor = floor_time(time, supply)
+    if not floor < first_end:
+        raise MeasureError("EN falls before the supply reaches its floor")
 
     # Begin at the dip's bottom, so that a kick while the supply falls is not counted.
     level = float(supply.max())
@@ -42,7 +62,19 @@ def out_windows(time, supply, enable):
     back = [moment for moment in transient.crossings(time, supply, low + 0.1 * (level - low), "rise") if moment > dip]
     if not back:
         raise MeasureError("the supply does not return after its dip")
-    return [(float(time[0]), first_end), (later, second_end), (back[0], third_end)]
+    return [(floor, first_end), (later, second_end), (back[0], third_end)]
+
+
+def powerup(time, supply, out):
+    """Peak of OUT in V before the supply's floor, the supply in V at that peak, and the least VDD - OUT in mV."""
+    floor = floor_time(time, supply)
+    before = time <= floor
+    peak = int(np.argmax(np.where(before, out, -np.inf)))
+    counted = before & (supply >= MARGIN_FROM * float(supply.max()))
+    if not counted.any():
+        raise MeasureError("the supply ramp holds no samples between a tenth of its level and its floor")
+    margin = float(np.min(supply[counted] - out[counted]))
+    return float(out[peak]), float(supply[peak]), margin * 1e3
 
 
 def figures(chosen):
@@ -72,7 +104,10 @@ def figures(chosen):
     # overshoot of OUT
     for start, end in out_windows(time, supply, enable):
         target = GAIN * transient.value_at(time, vref, end)
-        found["overshoot_mv"].append(rise_above_final(time, out, start, end, target))
+        found["overshoot_mv"].append(start_overshoot(time, out, start, end, target))
+
+    # excursion below the supply's floor
+    found["powerup_peak_v"], found["powerup_peak_vdd_v"], found["powerup_margin_mv"] = powerup(time, supply, out)
     return found
 
 

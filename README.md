@@ -6,23 +6,37 @@ Hulra is a duty-cycled reference buffer on SKY130. It takes a 0.6 V reference (V
 
 The core is a two-stage Miller OTA with a PMOS input pair (pfet_01v8_lvt), an NMOS common-source second stage with
 a PMOS current-source load, a nulling resistor in series with the Miller capacitor, and a beta-multiplier bias.
-A start clamp (hulra_clamp) pulls vo1 up toward a replica of the second stage's gate voltage for a short timed
-window after EN rises or the bias re-arms. While OUT slews it supplies the current that the first stage would draw
-out of the Miller capacitor, so the Miller voltage stays at its working value and a start from a discharged rail
-does not overshoot. Its supply is switched off outside the window. Hulra holds OUT within 2 mV over its
-load range, 30 uA sourced to 100 uA sunk. While EN is low, a switch cuts the Miller capacitor from the first stage so that it keeps its operating charge, the
-bias and both stages are off, and the divider is opened so that OUT is high impedance and the rail keeps its charge.
+Hulra holds OUT within 2 mV over its load range, 30 uA sourced to 100 uA sunk.
+
+While EN is low the buffer draws only leakage and OUT is high impedance, so the rail keeps its charge. A switch
+cuts the Miller capacitor from the first stage so that it keeps its operating charge, vo1 is pulled down, the bias
+is off, and the output stage is cut from its supplies by two switches, one at m6's sources and one at m7's
+sources (m7's gates stay on pbias). The feedback node FB is pinned to VREF, R1 is cut from FB by a series switch,
+and the divider's bottom switch is open, so the divider neither drains the rail nor holds FB at the rail's level.
+
+EN starts the buffer in two phases:
+
+| Phase | Starts when | What happens |
+|---|---|---|
+| 1 | EN rises | The bias and the first stage start with FB still pinned. The vo1 pull-down lets go, and the compensation switch closes one step later. A follower from OUT presets vo1 to a replica of m6's gate voltage, so the Miller capacitor holds its working charge while the output stage is still cut. |
+| 2 | a pbias-timed delay after the compensation switch closes (EN to phase 2 takes about 100, 145 and 80 ns at tt, ss_cold and ff_hot on the extracted core) | The pin opens, the series and divider switches close, and both output-stage switches close, so m6 and m7 start together with vo1 at its working level. The start clamp's window begins. |
+| turn-off | EN has stayed low for several ns (a 3 ns gap is ignored at every corner, a 10 ns gap at ss_cold only) | The compensation switch opens with the loop still closed, the output stage is cut and FB pinned while the bias still runs, and then the bias stops and vo1 is pulled down. |
+
+A start that has closed the compensation switch completes phase 1 before a turn-off opens the switch again, so a
+short EN pulse can't store a wrong Miller charge. The start clamp (hulra_clamp) then pulls vo1 up toward the
+replica level for a timed window, so that a start from a discharged rail does not wind up the Miller voltage.
 
 ```
-  VDD ─────────┬──────────────────┬───────────────────────────────────┐
-               │                  │                                   │
-  EN ──► hulra_pd ─hold, hold_b─► hulra_bias ─pbias─► hulra_ota ──────┴── OUT ──┬──► 10 pF rail
-           │  │                                      ▲    │ vo1   ▲            │
-           │  └── vo1 pull-down, vo1 to cc_in switch ┼────┴── cc_in            │
-           │                                         │ INN                     │
-           └──── div_low to VSS switch ◄── hulra_div ┴ FB ◄────────────────────┘
-  VREF ───────────────────────────────────────► inp (hulra_ota)
-  VSS ──────────────────────────────────────────────────────────────────────────
+  VDD ──────────┬──────────────────┬──────────────────────────────────────────┐
+                │                  │                                          │
+  EN ──► hulra_pd ─hold, hold_b──► hulra_bias ─pbias─► hulra_ota, hulra_clamp ─┴ OUT ─┬──► 10 pF rail
+           │ │ │◄─── run (phase 2) ──────────────────  m6 and m7 cuts    ▲            │
+           │ │ └── cc_b, vo1 pull-down, vo1 to cc_in switch ─────── vo1, cc_in         │
+           │ │                                             INN ─┐                      │
+           │ └── FB pin to VREF, R1 to FB series switch ─ FB ───┴── hulra_div ◄────────┘
+           └──── div_low to VSS switch ◄─────────────────────────── hulra_div
+  VREF ────────────────────────────────────────────────► inp (hulra_ota), FB pin
+  VSS ────────────────────────────────────────────────────────────────────────────────
 ```
 
 ## Pins
@@ -31,8 +45,8 @@ bias and both stages are off, and the divider is opened so that OUT is high impe
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | 0 V |
-| EN | input | CMOS, high enables |
-| VREF | input | 0.6 V reference, a gate input |
+| EN | input | CMOS, high enables; a low gap of a few ns is ignored |
+| VREF | input | 0.6 V reference. It drives the pair's gate, and FB through the pin switch while EN is low and in phase 1, so it supplies about 1 pC at each start and stop and the open switches' leakage while off |
 | OUT | output | 1.5 VREF into 10 pF, high impedance while EN is low |
 
 ## Results
@@ -40,12 +54,12 @@ bias and both stages are off, and the divider is opened so that OUT is high impe
 The core (hulra_ota with hulra_bias and hulra_clamp) is drawn, and every row is simulated twice at the three
 corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
 ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). The schematic columns come from `signoff sim
-signoff/hulra.toml burst openloop loop accuracy supply powerdown startup load model model_burst -j 2 --schematic
---out build/sim/schematic`, with kit devices, junction areas and the estimated loads of the routes between blocks.
+signoff/hulra.toml burst openloop loop accuracy supply powerdown startup load enable model model_burst -j 4
+--schematic --out build/sim/schematic`, with kit devices, junction areas and the estimated loads of the routes between blocks.
 vo1 and OUT carry no estimated load there, since the drawn core holds most of their wiring, so the schematic
 columns read those two nets light. The extracted columns come from `signoff run signoff/hulra.toml`, which
 simulates the core as Magic extracted it from the layout, with its wiring capacitance, and hulra_div and hulra_pd
-as schematics. Both were run on 2026-12-25 with signoff 1.6c, and the table was generated from their values by
+as schematics. Both were run on 2026-12-26 with signoff 1.6c, and the table was generated from their values by
 `python3 -m measure.table signoff/hulra.toml build/sim/schematic/spec/values.csv --extracted
 build/signoff/hulra/spec/values.csv`. Each cell is the value with the least margin at that corner. output_error
 is mean plus or minus 3 sigma over 30 fixed-seed mismatch samples at each corner, and bias_startup_mismatch holds
@@ -53,43 +67,54 @@ every start of 30 samples at ss_cold and ff_hot.
 
 | Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | Worst corner, extracted |
 |---|---|---|---|---|---|---|---|---|
-| wakeup | at most 1.5 us | 0.2421 | 0.2781 | 0.323 | 0.3641 | 0.1891 | 0.2252 | ss_cold |
-| dc_gain | at least 60 dB | 76.1 | 76.22 | 77.11 | 77.17 | 71.92 | 72.06 | ff_hot |
-| phase_margin | at least 55 deg | 73.08 | 72.32 | 78.65 | 77.81 | 68.4 | 67.72 | ff_hot |
-| output_error | at least -15, at most 15 mV | -6.16 | -7.564 | -5.96 | -7.499 | -6.881 | -8.228 | ff_hot |
-| psrr_10k | at least 40 dB | 85.17 | 84.73 | 73.44 | 73.07 | 77 | 76.65 | ss_cold |
-| supply_active | at most 200 uA | 166.1 | 166.1 | not run | not run | not run | not run | tt |
-| supply_off | at most 500 nA | not run | not run | not run | not run | 18.11 | 18.1 | ff_hot |
-| model_settling | at least -20, at most 20 % | 2.491 | 1.795 | not run | not run | not run | not run | tt |
-| psrr_1meg (stretch) | at least 25 dB | 68.83 | 67.04 | 58.87 | 57.31 | 67.88 | 66.49 | ss_cold |
-| wakeup_fast (stretch) | at most 0.8 us | 0.2421 | 0.2781 | 0.323 | 0.3641 | 0.1891 | 0.2252 | ss_cold |
-| function_tt | at most 15 mV | 0.694 | 0.7432 | not run | not run | not run | not run | tt |
-| function | at most 15 mV | 0.694 | 0.7432 | 0.39 | 0.451 | 1.626 | 1.675 | ff_hot |
-| bias_startup | at least 0.98, at most 1.02 | 1 | 1 | 1 | 1 | 1 | 1 | ss_cold |
-| gain_crosscheck | at least -0.5, at most 0.5 dB | -0.003097 | -0.003519 | -0.001183 | -0.001443 | -0.03628 | -0.03845 | ff_hot |
-| psrr_crosscheck | at least -1, at most 1 dB | -0.01043 | -0.0127 | -0.006164 | -0.007428 | -0.03727 | -0.03973 | ff_hot |
-| hold_droop | at most 20 mV | 4.882 | 5.165 | 4.367 | 4.612 | 5.54 | 5.852 | ff_hot |
-| wakeup_warm | at most 1.5 us | 0.2273 | 0.263 | 0.2829 | 0.3461 | 0.1736 | 0.2031 | ss_cold |
-| warm_dip | at most 200 mV | 143.2 | 102.7 | 87.96 | 57.24 | 198.7 | 151.5 | ff_hot |
-| start_overshoot | at most 30 mV | 30.81 | 38.49 | 27.88 | 37.03 | 28.95 | 34.31 | tt |
-| dip_overshoot | at most 30 mV | 243.5 | 185.3 | 233.1 | 238.4 | 144.5 | 147.4 | ss_cold |
-| load_shift | at least -2, at most 2 mV | 0.9147 | 0.9033 | 0.7997 | 0.7946 | 1.474 | 1.453 | ff_hot |
-| load_phase_margin | at least 55 deg | 67.21 | 66.5 | 63.96 | 63.25 | 65.46 | 64.8 | ss_cold |
-| bias_startup_mismatch | at least 0.98, at most 1.02 | not run | not run | 1 | 1 | 0.9996 | 0.9992 | ff_hot |
-| model_wake | at least -20, at most 20 % | -21.74 | -32.67 | not run | not run | not run | not run | tt |
-| model_wake_slew | at least 3.6 V/us | 6.104 | 5.84 | 4.568 | 4.659 | 6.728 | 5.61 | ss_cold |
+| wakeup | at most 1.5 us | 0.2603 | 0.3585 | 0.3211 | 0.5056 | 0.221 | 0.2669 | ss_cold |
+| dc_gain | at least 60 dB | 75.83 | 75.95 | 76.82 | 76.88 | 71.69 | 71.81 | ff_hot |
+| phase_margin | at least 55 deg | 70.79 | 70.19 | 76.28 | 75.62 | 66.08 | 65.52 | ff_hot |
+| output_error | at least -15, at most 15 mV | 6.254 | -5.148 | 7.484 | 5.878 | -6.702 | -6.043 | ff_hot |
+| psrr_10k | at least 40 dB | 87.56 | 86.76 | 74.44 | 74.01 | 77.87 | 77.33 | ss_cold |
+| supply_active | at most 200 uA | 165.9 | 165.8 | not run | not run | not run | not run | tt |
+| supply_off | at most 500 nA | not run | not run | not run | not run | 18.21 | 18.16 | ff_hot |
+| model_settling | at least -20, at most 20 % | 5.376 | 4.6 | not run | not run | not run | not run | tt |
+| psrr_1meg (stretch) | at least 25 dB | 60.44 | 58.75 | 53.58 | 52.4 | 63.19 | 61.22 | ss_cold |
+| wakeup_fast (stretch) | at most 0.8 us | 0.2603 | 0.3585 | 0.3211 | 0.5056 | 0.221 | 0.2669 | ss_cold |
+| function_tt | at most 15 mV | 0.04005 | 0.0233 | not run | not run | not run | not run | tt |
+| function | at most 15 mV | 0.04005 | 0.0233 | 1.083 | 1.018 | 0.9926 | 1.023 | ff_hot |
+| bias_startup | at least 0.98, at most 1.02 | 1 | 1 | 1 | 0.9999 | 1 | 0.9997 | ff_hot |
+| gain_crosscheck | at least -0.5, at most 0.5 dB | -0.002737 | -0.003166 | 0.0004114 | 0.0001738 | -0.03752 | -0.03959 | ff_hot |
+| psrr_crosscheck | at least -1, at most 1 dB | -0.005709 | -0.01274 | -0.00553 | -0.006845 | -0.03867 | -0.04138 | ff_hot |
+| hold_droop | at most 20 mV | 1.323 | 0.3592 | 0.8041 | 0.09729 | 1.417 | 1.83 | ff_hot |
+| wakeup_warm | at most 1.5 us | 0.2379 | 0.3488 | 0.3002 | 0.4883 | 0.1892 | 0.2663 | ss_cold |
+| warm_dip | at most 200 mV | 65.36 | 60.45 | 33.98 | 34.48 | 94.97 | 84.12 | ff_hot |
+| start_overshoot | at most 30 mV | 36.92 | 15.81 | 42.09 | 16.15 | 25.4 | 16.82 | ff_hot |
+| dip_overshoot | at most 30 mV | 9.061 | 12.76 | 5.094 | 7.707 | 13.59 | 15.65 | ff_hot |
+| off_step | at least -10, at most 10 mV | 4.412 | 7.639 | 4.42 | 5.66 | 5.828 | 6.926 | tt |
+| pulse_overshoot | at most 30 mV | 6.041 | 12.28 | 4.649 | 6.084 | 9.769 | 12.91 | ff_hot |
+| pulse_wakeup | at most 1.5 us | 0.2374 | 0.3483 | 0.3042 | 0.4889 | 0.1896 | 0.2665 | ss_cold |
+| load_shift | at least -2, at most 2 mV | 0.9751 | 0.9637 | 0.8583 | 0.8542 | 1.586 | 1.573 | ff_hot |
+| load_phase_margin | at least 55 deg | 64.34 | 63.8 | 59.59 | 59.06 | 62.89 | 62.36 | ss_cold |
+| bias_startup_mismatch | at least 0.98, at most 1.02 | not run | not run | 1 | 0.9999 | 0.9998 | 0.9993 | ff_hot |
+| model_wake | at least -20, at most 20 % | -29.12 | -43.72 | not run | not run | not run | not run | tt |
+| model_wake_slew | at least 3.6 V/us | 5.327 | 4.576 | 4.23 | 3.832 | 5.873 | 5.192 | ss_cold |
 
 The rows from gain_crosscheck down are the project's own. model_settling compares the macromodel with the core,
-and it and model_wake hold at tt only. Three project rows are missed and listed, with their best figures and the
-attempts made, in `signoff/pending`:
+and it and model_wake hold at tt only. The MIMs of the phase timer and the clamp window are sized for the drawn
+core, whose wiring adds 13 to 17 fF to each of those nets. Without it, on the schematic, phase 1 is shorter, the
+vo1 preset is not done when the start after a long power-down reaches phase 2, and that start overshoots 36.9 and
+42.1 mV at tt and ss_cold. Every row is met on the extracted core at every corner but model_wake: the
+macromodel still follows the enable before the two-phase sequence, so its warm start is 43.7 % fast at tt. It is
+listed in `signoff/pending` with its figures and attempts, beside two aims of the sequence that are not reached:
+the warm start (0.349, 0.488 and 0.266 us extracted) is no faster than a cold one, against an aim of 0.15 us at
+ss_cold, and the cold wake-up is 81, 142 and 42 ns slower than before the sequence, against an aim of 60 ns.
+`make crossings` (doc/crossings.rst) meets every row but off_step at ff_hot with 1.62 V, where OUT steps up to
+10.9 mV as EN falls, and that miss is listed too.
 
-- start_overshoot: the warm start (burst 3) rises 34 to 38 mV past its final value after its dip on the extracted
-  core. The starts from 0 V, with and without the Miller charge held, stay under 22 mV.
-- dip_overshoot: the power-up with EN high overshoots by up to 238 mV while the supply passes 1.2 V, below its
-  range, and EN rising after the supply is a warm start, as in burst 3. The start after a supply dip overshoots by
-  under 0.4 mV.
-- model_wake: the model's warm start is 33 % fast on the extracted core, because it lacks the transistors' warm
-  dip. Its cold starts are within 11 %.
+The burst bench starts the buffer four ways: from a 0 V rail with no Miller charge, from a 0 V rail with the charge
+held, warm from the rail left floating, and from a rail at 0.99 V with cc_in emptied, as a long power-down leaves
+them. It prints each start's overshoot above the higher of OUT at the edge and its final value, and the step of OUT
+0.5 us after each EN fall (off_step). The enable bench gives a settled rail EN gaps of 3, 10, 30, 100 and 300 ns,
+and an off interval EN pulses of 30, 50, 100 and 200 ns, each followed by a full start, and prints the overshoot,
+the next start's wake-up and the held Miller voltage's shift for each. The startup bench judges the power-up with EN
+high from the moment VDD reaches 1.62 V and prints the excursion below that (OUT follows the supply there).
 
 The load bench steps OUT's load from 30 uA sourced to 100 uA sunk with EN high, and the kick bench shares a 1 pF
 sampler precharged to 0 V with OUT at rates from 0.1 to 20 MHz and prints the dip, the recovery and the highest
@@ -98,18 +123,23 @@ BENCH=kick`.
 
 The [datasheet](doc/datasheet.rst) is the user guide: pins, operating conditions, the electrical characteristics
 with the source of each figure, enable timing, the macromodel and its limits, and the layout. Its figures were
-made before the start clamp and the load range, and its rerun is listed in `signoff/pending`.
+made before the start clamp, the load range and the two-phase sequence, and its rerun is listed in
+`signoff/pending`.
 
-The drawn core measures 105.95 by 173.86 um (18420 um2 by signoff's count). Its own row, core_phase_margin (at
-least 55 degrees, the core alone in the gain-1.5 loop with cc_in tied to vo1), gave these figures on 2026-12-25,
-the schematic column from `signoff sim signoff/hulra_core.toml core --corner tt,ss_cold,ff_hot --schematic --out
-build/sim/core_schematic` and the extracted column from `signoff run signoff/hulra_core.toml`:
+The drawn core measures 149.38 by 190.46 um (28451 um2 by signoff's count). It holds the OTA, the bias, the start
+clamp, the phase timer and the vo1 preset, and the output stage's two cuts. Each group of load units (m7) sits on an
+island of its own, since its sources are cut from vdd, and the clamp replica is a pair of units that share their
+lift drain. hulra_div and hulra_pd are not drawn yet and are simulated as schematics. The core's own row,
+core_phase_margin (at least 55 degrees, the core alone in the gain-1.5 loop with cc_in tied to vo1), gave these
+figures on 2026-12-26, the schematic column from `signoff sim signoff/hulra_core.toml core --corner
+tt,ss_cold,ff_hot --schematic --out build/sim/core_schematic` and the extracted column from `signoff run
+signoff/hulra_core.toml`:
 
 | Corner | Schematic (deg) | Extracted (deg) |
 |---|---|---|
-| tt | 73.83 | 73.03 |
-| ss_cold | 77.49 | 76.63 |
-| ff_hot | 69.28 | 68.54 |
+| tt | 72.54 | 71.87 |
+| ss_cold | 76.03 | 75.32 |
+| ff_hot | 67.94 | 67.29 |
 
 ![Layout of hulra_core](doc/img/hulra_core_layout.png)
 
@@ -135,9 +165,9 @@ sign-off of both configurations. `make layout-png` redraws the layout picture in
 `make crossings` and `make mismatch` run the corner crossings and the mismatch runs recorded in doc/crossings.rst,
 outside CI. `make records` runs the long records on the macromodel (doc/records.rst), and `make datasheet` runs
 the simulations behind the datasheet's plots and redraws them with doc/plots.py. `make burst` ends by writing a
-picture of EN and OUT to build/burst_tt.png and printing where. A row that the burst misses (start_overshoot at tt
-today) is printed and does not stop it, since `signoff run` judges the rows against `signoff/pending`. A run that
-writes no raw file or no figures does stop it.
+picture of EN and OUT to build/burst_tt.png and printing where. A row that the burst misses is printed and does
+not stop it, since `signoff run` judges the rows against `signoff/pending`. A run that writes no raw file or no
+figures does stop it.
 
 The sign-off command `signoff` is a required tool. It runs the benches in `benches/` at every corner and holds each
 figure to the limits of `signoff/hulra.limits.toml`, a copy of the locked limits that `signoff/hulra.toml`
