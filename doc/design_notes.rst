@@ -491,8 +491,8 @@ Turn-off step from the floating m7 sources
    vdd while load_supply floated, so load_supply rode up to 2.17 V through m7's gate capacitance, then drained
    through m7 into the rail for 0.5 us. The phase timer is now reset as soon as the compensation switch opens
    (cc_b), so the output stage is cut while the bias still runs and hold follows four gate delays later. The step
-   fell to 3.45 mV. Reset from hold again in a copy of the finished design, the step at ff_hot is 8.96 mV on the
-   extracted core against 6.90 mV, inside off_step, so that slip is not a planted fault. The planted fault
+   fell to 3.45 mV. Reset from hold again, as a planted fault in ``signoff run`` on the finished design, the step at
+   ff_hot is 8.96 mV on the extracted core against 6.93 mV, inside off_step, so that slip is not a planted fault. The planted fault
    pin_released_at_phase_1 lets FB go as EN rises instead, and the warm start and burst 4 then overshoot 96 to
    118 mV in an edited copy of the extracted netlist.
 

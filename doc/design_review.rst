@@ -280,8 +280,8 @@ the core's matching and the macromodel, and are listed in ``signoff/pending`` un
      - serious
      - EN gaps of 3 to 30 ns spike a settled rail by up to 82 mV, and a 30 ns EN pulse leaves the next start at
        up to 92 mV.
-     - hulra_pd ignores an EN gap shorter than about 10 ns, and a start that has closed the compensation switch
-       completes phase 1 before a turn-off opens it.
+     - hulra_pd ignores an EN gap of a few ns (3 ns at every corner, 10 ns at ss_cold), and a start that has
+       closed the compensation switch completes phase 1 before a turn-off opens it.
      - The enable bench (gaps of 3 to 300 ns, pulses of 30 to 200 ns): pulse_overshoot and pulse_wakeup
    * - R5-3
      - serious

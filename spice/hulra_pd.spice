@@ -12,8 +12,9 @@ xbuf2n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24
 xbuf2p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * delay the fall of en
-* The weak pull-up charges the 2 x 2 um MIM for about 10 ns at tt, so an EN gap shorter than that never reaches
-* the sequence, and a longer one outlasts the turn-off. The MIM goes to vdd, so the filter powers up off.
+* The weak pull-up charges the 2 x 2 um MIM for several ns, so a 3 ns EN gap never reaches the sequence at any
+* corner (10 ns at ss, -40 C), and a longer one outlasts the turn-off. The MIM goes to vdd, so the filter powers
+* up off.
 xfiltn en_slow en_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfiltp en_slow en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfiltc vdd en_slow sky130_fd_pr__cap_mim_m3_1 w=2 l=2
