@@ -455,8 +455,9 @@ Two-phase enable sequence
 
 The figures of this section come from ``signoff sim signoff/hulra.toml burst --corner tt,ss_cold,ff_hot
 --schematic`` (and ``startup``, ``enable`` or ``load`` where named) on the netlists of each trial, in scratch
-copies of the project whose run folders were not kept. Figures are given in the order tt, ss_cold, ff_hot. The
-sequence that they led to is described in the README and the datasheet. In short, FB is pinned to VREF and R1 cut
+copies of the project whose run folders were not kept, except where an entry names the extracted core. Figures
+are given in the order tt, ss_cold, ff_hot. The sequence that they led to is described in the README; the datasheet
+follows with the macromodel's repair. In short, FB is pinned to VREF and R1 cut
 from it while off, the output stage is cut at m6's sources and m7's sources, phase 1 presets vo1 with the output
 stage still cut, and phase 2 closes the output stage and releases FB together.
 
@@ -517,8 +518,9 @@ pbias lifted at phase 2
 
 Phase 1 lengthened
    With the pbias repair, burst 4 rose 82, 84 and 68 mV, because the preset had not finished. A 4 x 4 um phase MIM
-   gives phase 1 about 70 ns at tt and 110 ns at ss_cold, and burst 4 rose 34, 38 and 34 mV. A 3 x 3 um MIM with
-   every later repair still gave 42.5 mV at ss_cold.
+   made EN to phase 2 about 110 ns at ss_cold (read from the warm start's run node), and burst 4 rose 34, 38 and
+   34 mV. A 3 x 3 um MIM, tried later on the schematic with the vo1 kick latch of the next entry, still gave 42.5 mV
+   at ss_cold. The MIM sizes of the drawn core are those of the entry Timers slowed by their wiring.
 
 Supply dip with the output stage live
    The startup bench's third start (VDD dips to 0.3 V with EN high) overshot 38.1, 34.2 and 18.1 mV, because run
@@ -542,8 +544,8 @@ vo1 drop at phase 2
    5 x 5 um MIM held every start under 7.7, 9.4 and 13.1 mV, but the latch held its plate on vdd in operation, and
    psrr_1meg fell from 60.2, 53.8 and 63.2 dB to 52.6, 49.4 and 53.9 dB (``openloop``, the MIM's plate moved to
    vss in a scratch copy for the first figures). The plate (boost) is now pulled up only for the few ns that a
-   slow inverter lags run, then floats until hold pulls it down. psrr_1meg is back to 60.5, 54.0 and 63.2 dB,
-   every start stays under 17.6 mV and off_step is at most 6.9 mV.
+   slow inverter lags run, then floats until hold pulls it down. On the schematic of that time psrr_1meg is back to
+   60.5, 54.0 and 63.2 dB, every start stays under 17.6 mV and off_step is at most 6.9 mV.
 
 Supply rejection of the source cut
    Before the sequence psrr_1meg was 68.8, 58.9 and 67.9 dB on the schematic. m7's source cut puts its

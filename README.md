@@ -19,7 +19,7 @@ EN starts the buffer in two phases:
 | Phase | Starts when | What happens |
 |---|---|---|
 | 1 | EN rises | The bias and the first stage start with FB still pinned. The vo1 pull-down lets go, and the compensation switch closes one step later. A follower from OUT presets vo1 to a replica of m6's gate voltage, so the Miller capacitor holds its working charge while the output stage is still cut. |
-| 2 | a pbias-timed delay after the compensation switch closes (EN to phase 2 takes about 100, 145 and 80 ns at tt, ss_cold and ff_hot on the extracted core) | The pin opens, the series and divider switches close, and both output-stage switches close, so m6 and m7 start together with vo1 at its working level. The start clamp's window begins. |
+| 2 | a pbias-timed delay after the compensation switch closes (EN to phase 2 takes about 100, 145 and 80 ns at tt, ss_cold and ff_hot on the extracted core, read from the burst runs of `signoff run signoff/hulra.toml` with run saved) | The pin opens, the series and divider switches close, and both output-stage switches close, so m6 and m7 start together with vo1 at its working level. The start clamp's window begins. |
 | turn-off | EN has stayed low for several ns (a 3 ns gap is ignored at every corner, a 10 ns gap at ss_cold only) | The compensation switch opens with the loop still closed, the output stage is cut and FB pinned while the bias still runs, and then the bias stops and vo1 is pulled down. |
 
 A start that has closed the compensation switch completes phase 1 before a turn-off opens the switch again, so a
@@ -46,7 +46,7 @@ replica level for a timed window, so that a start from a discharged rail does no
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | 0 V |
 | EN | input | CMOS, high enables; a low gap of a few ns is ignored |
-| VREF | input | 0.6 V reference. It drives the pair's gate, and FB through the pin switch while EN is low and in phase 1, so it supplies about 1 pC at each start and stop and the open switches' leakage while off |
+| VREF | input | 0.6 V reference. It drives the pair's gate, and FB through the pin switch while EN is low and in phase 1, so it moves 0.4 to 1.3 pC, either way, at each start and stop (vref_start_charge_pc and vref_stop_charge_pc of the burst bench, extracted) and the open switches' leakage while off |
 | OUT | output | 1.5 VREF into 10 pF, high impedance while EN is low |
 
 ## Results
