@@ -148,13 +148,13 @@ README.
      - 7.98 mV
      - 7.65 mV
      - extracted
-   * - PSRR+ at 10 kHz
+   * - PSRR+ of the OTA (output-stimulated) at 10 kHz
      - at least 40 dB
      - 102.7 dB
      - 83.4 dB
      - 88.3 dB
      - extracted
-   * - PSRR+ at 1 MHz (stretch)
+   * - PSRR+ of the OTA (output-stimulated) at 1 MHz (stretch)
      - at least 25 dB
      - 54.5 dB
      - 51.3 dB
@@ -236,8 +236,11 @@ inside stays closed (extracted, ``make datasheet`` of 2026-12-25).
 .. image:: img/psrr.png
 
 PSRR+ is taken by the output-stimulated method: an auxiliary loop holds OUT, and the input error is read through a
-1000:1 divider (extracted, same run). A plain .ac testbench with a large-RC DC feedback path agrees within 0.9 dB at
-10 kHz at every corner.
+1000:1 divider (extracted, same run). This is the OTA's PSRR+ between INP and INN, with FB outside the loop. In the
+closed buffer the supply also reaches OUT through the series and divider switches of hulra_pd, whose gates follow
+VDD, so the supply rejection at OUT is lower than PSRR+, most at ss_cold. A plain .ac testbench with a large-RC DC
+feedback path, which also leaves FB outside, agrees with the output-stimulated PSRR+ within 0.9 dB at 10 kHz at
+every corner.
 
 Accuracy
 --------

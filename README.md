@@ -97,16 +97,19 @@ every start of 30 samples at ss_cold and ff_hot.
 | model_wake_slew | at least 3.6 V/us | 5.327 | 4.576 | 4.23 | 3.832 | 5.873 | 5.192 | ss_cold |
 
 The rows from gain_crosscheck down are the project's own. model_settling compares the macromodel with the core,
-and it and model_wake hold at tt only. The MIMs of the phase timer and the clamp window are sized for the drawn
-core, whose wiring adds 13 to 17 fF to each of those nets. Without it, on the schematic, phase 1 is shorter, the
-vo1 preset is not done when the start after a long power-down reaches phase 2, and that start overshoots 36.9 and
-42.1 mV at tt and ss_cold. Every row is met on the extracted core at every corner but model_wake: the
-macromodel still follows the enable before the two-phase sequence, so its warm start is 43.7 % fast at tt. It is
-listed in `signoff/pending` with its figures and attempts, beside two aims of the sequence that are not reached:
-the warm start (0.349, 0.488 and 0.266 us extracted) is no faster than a cold one, against an aim of 0.15 us at
-ss_cold, and the cold wake-up is 81, 142 and 42 ns slower than before the sequence, against an aim of 60 ns.
-`make crossings` (doc/crossings.rst) meets every row but off_step at ff_hot with 1.62 V, where OUT steps up to
-10.9 mV as EN falls, and that miss is listed too.
+and it and model_wake hold at tt only. psrr_10k and psrr_1meg are the OTA's PSRR+ by the output-stimulated
+method, with FB outside the loop; in the closed buffer the supply also reaches OUT through the series and divider
+switches of hulra_pd, whose gates follow VDD, so the supply rejection at OUT is lower, most at ss_cold. The MIMs
+of the phase timer and the clamp window are sized for the drawn core, whose wiring adds 13 to 17 fF to each of
+those nets. Without it, on the schematic, phase 1 is shorter, the vo1 preset is not done when the start after a
+long power-down reaches phase 2, and that start overshoots 36.9 and 42.1 mV at tt and ss_cold. Every row is met
+on the extracted core at every corner but model_wake: the macromodel still follows the enable before the
+two-phase sequence, so its warm start is 43.7 % fast at tt. It is listed in `signoff/pending` with its figures
+and attempts, beside two aims of the sequence that are not reached: the warm start (0.349, 0.488 and 0.266 us
+extracted) is no faster than a cold one, against an aim of 0.15 us at ss_cold, and the cold wake-up is 81, 142
+and 42 ns slower than before the sequence, against an aim of 60 ns. `make crossings` (doc/crossings.rst) meets
+every row but off_step at ff_hot with 1.62 V, where OUT steps up to 10.9 mV as EN falls, and that miss is listed
+too.
 
 The burst bench starts the buffer four ways: from a 0 V rail with no Miller charge, from a 0 V rail with the charge
 held, warm from the rail left floating, and from a rail at 0.99 V with cc_in emptied, as a long power-down leaves
